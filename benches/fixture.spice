@@ -1,0 +1,30 @@
+* whole-oscillator fixture: references, bias, enable, code and clock load
+
+* supply and references
+vdd vdd 0 {vdd}
+vrefp_source refp_source 0 0.55
+rrefp refp_source vrefp 100
+vrefn_source refn_source 0 0.15
+rrefn refn_source vrefn 100
+
+* bias current with its own compliance supply
+vbias_supply bias_supply 0 {vdd}
+ibias bias_supply ibias 10u
+rbias_out bias_supply ibias 10meg
+cbias_out ibias 0 1p
+
+* enable edge and code
+ven en_source 0 pwl(0 {en_initial} 100n {en_initial} 100.2n {vdd})
+ren en_source en 1k
+vcode5 code5 0 {vdd*floor(code/32)}
+vcode4 code4 0 {vdd*(floor(code/16)-2*floor(code/32))}
+vcode3 code3 0 {vdd*(floor(code/8)-2*floor(code/16))}
+vcode2 code2 0 {vdd*(floor(code/4)-2*floor(code/8))}
+vcode1 code1 0 {vdd*(floor(code/2)-2*floor(code/4))}
+vcode0 code0 0 {vdd*(code-2*floor(code/2))}
+
+xdut vdd 0 vrefp vrefn ibias en code5 code4 code3 code2 code1 code0 clkout telrix_osc
+
+* clock load
+cload clkout 0 50f
+xload clkout 0 0 vdd vdd load_out sky130_fd_sc_hd__clkbuf_4

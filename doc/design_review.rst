@@ -1,0 +1,84 @@
+Design review
+=============
+
+The plan was reviewed before any design work by reading the specification and the plan alone. Each finding below gives its failing case, the change made to the plan, and the bench and row that cover it. Rows named here are those of ``signoff/telrix.toml``. Where the covering bench is not built yet, the row stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 10 38 30 18
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - 1
+     - serious
+     - Typical corner, code 32, OTA bandwidth 40 MHz, 1 pF. The OTA needs about 25 mV of input error to ramp, and the quad's output-port conductance ("Study and Modelling of the MRC", section 3.6, eq. 3-68) turns it into a current against the signal, so the frequency falls to about 4.4 MHz.
+     - The loss e = g_N / (C w_u) is part of the frequency law and the model. The OTA is sized for at least 80 MHz unity-gain bandwidth, and the thresholds sit a quarter of the reference apart.
+     - osc (main_typ), stb (stb_dm), agree (agree_mid)
+   * - 2
+     - serious
+     - The lvt mobility and its degradation terms make G at a fixed gate 2.6 to 2.9 times larger at -40 C than at 125 C. With the MIM spread, the fixed-code spread is about 3.5, and codes 0 and 63 cannot reach 7.5 and 8.5 MHz at ff_cold and ss_hot with steps of 2%.
+     - VC1 - VC2 is made PTAT by a PTAT current down the DAC string, so G follows about T^-0.8. The quad devices are at least 7 um wide.
+     - range (range_low, range_high), sweep (step_max)
+   * - 3
+     - serious
+     - Gates at VDD - 50 mV. The degradation terms make G fall 26% from 1.62 V to 1.98 V, and the supply row prints about -24%.
+     - The string hangs from VTOP, regulated at 1.55 V by dac_ldo from VREFP.
+     - range, supply (supply_stretch)
+   * - 4
+     - serious
+     - ss, 1.62 V, -40 C. Standard-threshold PMOS input pairs at 0.35 to 0.6 V have no room for their tail.
+     - Every PMOS input pair is pfet_01v8_lvt, with at least 150 um2 a device in the OTA against its larger mismatch.
+     - osc and stb at ss_cold (startup, stb_dm, stb_cm)
+   * - 5
+     - serious
+     - Chopping at the OTA outputs swaps the 0.30 V and 0.40 V nodes at each edge. The OTA must slew 0.4 V while the virtual grounds jump, losing about 130 fC of a 200 fC ramp, with an error that depends on the code.
+     - The chopper sits inside the OTA, at the input pair and at the first-stage output.
+     - trim (duty, agree_chosen)
+   * - 6
+     - serious
+     - The specification asks for a drawn core under DRC, LVS, extraction and a planted layout fault, and the plan had only the models configuration.
+     - mrc_core is drawn by a Magic script and gets a configuration of kind analog, its layout key in telrix.toml, and a layout fault.
+     - mrc_core configuration (drc, lvs, pex)
+   * - 7
+     - moderate
+     - The loop delay was counted once. The ramp overshoots during the delay, so the delay counts twice in each half period, and at ss_hot, code 63, f63/f0 falls below the needed ratio.
+     - t_half = 2 C dVth (1 + e) / (G Vin) + 2 t_d in the law and the model. The comparator delay is held to 4 ns at ss_hot.
+     - range, sweep, agree
+   * - 8
+     - moderate
+     - The count is read one period after the window closes, so a bit takes 18 periods. With EN and rst_n released together the first window opens before the oscillator settles, and a true count of 133 can read 125.
+     - The search waits four reference periods after reset release, then takes 18 periods a bit, 113 us in all.
+     - sar_tb (logic_bench), trim (cal_time, freq_trimmed)
+   * - 9
+     - moderate
+     - ss_cold, code 63. VC2 reaches 1.322 V and the quad's pinch-off end sits at VSB 0.6 V, where VT is 0.62 V, so the quad leaves triode.
+     - References at 0.55 V and 0.15 V, VTOP 1.55 V and VC1 - VC2 from 105 mV, leaving 0.11 V of margin at ss_cold.
+     - range at ss_cold and ss_hot
+   * - 10
+     - moderate
+     - The quad draws 15 to 45 uA from VREFP. Through 1 kohm this moves VREFP while the divider on the pins keeps dVth, shifting f by 3 to 8% with corner.
+     - The references are specified with a 100 ohm source and the switches are below 75 ohm. The model carries the source resistance.
+     - osc, agree
+   * - 11
+     - moderate
+     - About 41 whole-oscillator runs, model benches refitting, and faults on long benches give 25 to 56 minutes of CI on 8 cores.
+     - One osc run a corner gives startup, main_typ and idd. The supply bench runs at tt only. Faults go on short benches.
+     - the whole CI run
+   * - 12
+     - moderate
+     - A static integrator-slope bench with the switches fixed does not hold the virtual grounds, and fits G about 45% low.
+     - The model's slope bench toggles the switches and the chopper at the oscillator's rate.
+     - agree (agree_mid)
+   * - 13
+     - serious
+     - Typical corner, clk_ref running, EN low. Reset is released and EN rises 150 us later. With CLKOUT low every window counts 0, so each bit is kept, and the search ends at code 63 with done high, about 12 MHz at tt and near 20 MHz at ff_cold. With EN 30 us after reset, the search ends at code 48 or above with done high.
+     - telrix_trim takes EN. The search is held in reset while EN is low and starts its four-period wait once EN and rst_n are both high, and done stays low when any window counts zero.
+     - sar_tb (logic_bench), not built yet
+   * - 14
+     - serious
+     - ngspice draws mismatch in netlist order, so at one seed the OTA's own bench and the whole oscillator simulate different samples. A difference of 1.4 mV in OTA offset moves f by 2.2% at 1.6% a mV, beyond agree_chosen, and 1 mV of PTAT amplifier offset adds 1.9%.
+     - For each seed every device's mismatch is drawn once by instance name, and the same values are applied in the block benches, in the whole oscillator and in the extracted core.
+     - trim (agree_chosen, main_trimmed), not built yet

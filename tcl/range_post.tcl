@@ -1,0 +1,27 @@
+#!/usr/bin/env tclsh
+
+source [file join [file dirname [file normalize [info script]]] measure.tcl]
+
+proc fail {message} {
+    puts stderr "range_post: $message"
+    exit 1
+}
+
+set usage "usage: range_post.tcl DIRECTORY -vdd VOLTS"
+if {[llength $argv] != 3 || [lindex $argv 1] ne "-vdd"} {
+    fail $usage
+}
+lassign $argv directory - vdd
+if {![string is double -strict $vdd] || $vdd <= 0 || $vdd > 10} {
+    fail "-vdd $vdd is not a supply voltage"
+}
+
+foreach code {0 63} {
+    if {[catch {
+        set table [measure::read_table [file join $directory code$code.txt]]
+        set figures [measure::oscillator $table [expr {$vdd / 2.0}] v(clkout) v(en)]
+    } message]} {
+        fail $message
+    }
+    puts [format "f_code%d_mhz = %.5f" $code [expr {[dict get $figures frequency] * 1e-6}]]
+}

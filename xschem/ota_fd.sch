@@ -1,0 +1,482 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {devices/ipin.sym} -400 -980 0 0 {name=p1 lab=INP}
+C {devices/ipin.sym} -400 -960 0 0 {name=p2 lab=INN}
+C {devices/opin.sym} -400 -940 0 0 {name=p3 lab=OUTP}
+C {devices/opin.sym} -400 -920 0 0 {name=p4 lab=OUTN}
+C {devices/ipin.sym} -400 -900 0 0 {name=p5 lab=VCMO}
+C {devices/ipin.sym} -400 -880 0 0 {name=p6 lab=Q}
+C {devices/ipin.sym} -400 -860 0 0 {name=p7 lab=QB}
+C {devices/iopin.sym} -400 -840 0 0 {name=p8 lab=IB}
+C {devices/ipin.sym} -400 -820 0 0 {name=p9 lab=EN}
+C {devices/iopin.sym} -400 -800 0 0 {name=p10 lab=VDD}
+C {devices/iopin.sym} -400 -780 0 0 {name=p11 lab=VSS}
+T {bias and enable} 0 0 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 220 0 0 {name=MBIAS L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 20 250 0 1 {name=l1 lab=IB}
+C {devices/lab_pin.sym} -20 220 0 0 {name=l2 lab=IB}
+C {devices/lab_pin.sym} 20 190 0 1 {name=l3 lab=VDD}
+C {devices/lab_pin.sym} 20 220 0 1 {name=l4 lab=VDD}
+T {IB diode, 10 uA unit of every mirror, lvt for bias headroom} 40 175 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 320 220 0 0 {name=MBIASOFF L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 340 250 0 1 {name=l5 lab=IB}
+C {devices/lab_pin.sym} 300 220 0 0 {name=l6 lab=EN}
+C {devices/lab_pin.sym} 340 190 0 1 {name=l7 lab=VDD}
+C {devices/lab_pin.sym} 340 220 0 1 {name=l8 lab=VDD}
+T {bias gates high while EN low} 360 175 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 640 220 0 0 {name=MENP L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 660 250 0 1 {name=l9 lab=ENB}
+C {devices/lab_pin.sym} 620 220 0 0 {name=l10 lab=EN}
+C {devices/lab_pin.sym} 660 190 0 1 {name=l11 lab=VDD}
+C {devices/lab_pin.sym} 660 220 0 1 {name=l12 lab=VDD}
+T {enable inverter} 680 175 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 960 220 0 0 {name=MENN L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 980 190 0 1 {name=l13 lab=ENB}
+C {devices/lab_pin.sym} 940 220 0 0 {name=l14 lab=EN}
+C {devices/lab_pin.sym} 980 250 0 1 {name=l15 lab=VSS}
+C {devices/lab_pin.sym} 980 220 0 1 {name=l16 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1280 220 0 0 {name=MCMOFF L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1300 190 0 1 {name=l17 lab=cmfb}
+C {devices/lab_pin.sym} 1260 220 0 0 {name=l18 lab=ENB}
+C {devices/lab_pin.sym} 1300 250 0 1 {name=l19 lab=VSS}
+C {devices/lab_pin.sym} 1300 220 0 1 {name=l20 lab=VSS}
+T {first-stage loads off while EN low} 1320 175 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 220 0 0 {name=MGATEOFFP L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1620 190 0 1 {name=l21 lab=gate2p}
+C {devices/lab_pin.sym} 1580 220 0 0 {name=l22 lab=ENB}
+C {devices/lab_pin.sym} 1620 250 0 1 {name=l23 lab=VSS}
+C {devices/lab_pin.sym} 1620 220 0 1 {name=l24 lab=VSS}
+T {output devices off while EN low} 1640 175 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1920 220 0 0 {name=MGATEOFFN L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1940 190 0 1 {name=l25 lab=gate2n}
+C {devices/lab_pin.sym} 1900 220 0 0 {name=l26 lab=ENB}
+C {devices/lab_pin.sym} 1940 250 0 1 {name=l27 lab=VSS}
+C {devices/lab_pin.sym} 1940 220 0 1 {name=l28 lab=VSS}
+T {input chopper} 0 440 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 660 0 0 {name=MCHIN1 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 630 0 1 {name=l29 lab=INP}
+C {devices/lab_pin.sym} -20 660 0 0 {name=l30 lab=Q}
+C {devices/lab_pin.sym} 20 690 0 1 {name=l31 lab=gatea}
+C {devices/lab_pin.sym} 20 660 0 1 {name=l32 lab=VSS}
+T {about 200 ohm at 0.35 V, pole near 1 GHz with the pair gate} 40 615 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 320 660 0 0 {name=MCHIP1 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 340 690 0 1 {name=l33 lab=INP}
+C {devices/lab_pin.sym} 300 660 0 0 {name=l34 lab=QB}
+C {devices/lab_pin.sym} 340 630 0 1 {name=l35 lab=gatea}
+C {devices/lab_pin.sym} 340 660 0 1 {name=l36 lab=VDD}
+T {off at 0.35 V, cancels part of the nmos injection} 360 615 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 640 660 0 0 {name=MCHIN2 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 660 630 0 1 {name=l37 lab=INN}
+C {devices/lab_pin.sym} 620 660 0 0 {name=l38 lab=Q}
+C {devices/lab_pin.sym} 660 690 0 1 {name=l39 lab=gateb}
+C {devices/lab_pin.sym} 660 660 0 1 {name=l40 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 960 660 0 0 {name=MCHIP2 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 980 690 0 1 {name=l41 lab=INN}
+C {devices/lab_pin.sym} 940 660 0 0 {name=l42 lab=QB}
+C {devices/lab_pin.sym} 980 630 0 1 {name=l43 lab=gateb}
+C {devices/lab_pin.sym} 980 660 0 1 {name=l44 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 1280 660 0 0 {name=MCHIN3 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1300 630 0 1 {name=l45 lab=INN}
+C {devices/lab_pin.sym} 1260 660 0 0 {name=l46 lab=QB}
+C {devices/lab_pin.sym} 1300 690 0 1 {name=l47 lab=gatea}
+C {devices/lab_pin.sym} 1300 660 0 1 {name=l48 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 660 0 0 {name=MCHIP3 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1620 690 0 1 {name=l49 lab=INN}
+C {devices/lab_pin.sym} 1580 660 0 0 {name=l50 lab=Q}
+C {devices/lab_pin.sym} 1620 630 0 1 {name=l51 lab=gatea}
+C {devices/lab_pin.sym} 1620 660 0 1 {name=l52 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 1920 660 0 0 {name=MCHIN4 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1940 630 0 1 {name=l53 lab=INP}
+C {devices/lab_pin.sym} 1900 660 0 0 {name=l54 lab=QB}
+C {devices/lab_pin.sym} 1940 690 0 1 {name=l55 lab=gateb}
+C {devices/lab_pin.sym} 1940 660 0 1 {name=l56 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 2240 660 0 0 {name=MCHIP4 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2260 690 0 1 {name=l57 lab=INP}
+C {devices/lab_pin.sym} 2220 660 0 0 {name=l58 lab=Q}
+C {devices/lab_pin.sym} 2260 630 0 1 {name=l59 lab=gateb}
+C {devices/lab_pin.sym} 2260 660 0 1 {name=l60 lab=VDD}
+T {input pair and first-stage loads} 0 880 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1100 0 0 {name=MTAIL1 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 20 1130 0 1 {name=l61 lab=tail}
+C {devices/lab_pin.sym} -20 1100 0 0 {name=l62 lab=IB}
+C {devices/lab_pin.sym} 20 1070 0 1 {name=l63 lab=VDD}
+C {devices/lab_pin.sym} 20 1100 0 1 {name=l64 lab=VDD}
+T {tail 50 uA} 40 1055 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 320 1100 0 0 {name=MTAIL2 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 340 1130 0 1 {name=l65 lab=tail}
+C {devices/lab_pin.sym} 300 1100 0 0 {name=l66 lab=IB}
+C {devices/lab_pin.sym} 340 1070 0 1 {name=l67 lab=VDD}
+C {devices/lab_pin.sym} 340 1100 0 1 {name=l68 lab=VDD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 640 1100 0 0 {name=MTAIL3 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 660 1130 0 1 {name=l69 lab=tail}
+C {devices/lab_pin.sym} 620 1100 0 0 {name=l70 lab=IB}
+C {devices/lab_pin.sym} 660 1070 0 1 {name=l71 lab=VDD}
+C {devices/lab_pin.sym} 660 1100 0 1 {name=l72 lab=VDD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 960 1100 0 0 {name=MTAIL4 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 980 1130 0 1 {name=l73 lab=tail}
+C {devices/lab_pin.sym} 940 1100 0 0 {name=l74 lab=IB}
+C {devices/lab_pin.sym} 980 1070 0 1 {name=l75 lab=VDD}
+C {devices/lab_pin.sym} 980 1100 0 1 {name=l76 lab=VDD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1280 1100 0 0 {name=MTAIL5 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1300 1130 0 1 {name=l77 lab=tail}
+C {devices/lab_pin.sym} 1260 1100 0 0 {name=l78 lab=IB}
+C {devices/lab_pin.sym} 1300 1070 0 1 {name=l79 lab=VDD}
+C {devices/lab_pin.sym} 1300 1100 0 1 {name=l80 lab=VDD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1320 0 0 {name=MPAIRA L=2 W=75 nf=5 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 20 1350 0 1 {name=l81 lab=draina}
+C {devices/lab_pin.sym} -20 1320 0 0 {name=l82 lab=gatea}
+C {devices/lab_pin.sym} 20 1290 0 1 {name=l83 lab=tail}
+C {devices/lab_pin.sym} 20 1320 0 1 {name=l84 lab=VDD}
+T {150 um2 for offset, well at VDD keeps the drains in saturation} 40 1275 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 320 1320 0 0 {name=MPAIRB L=2 W=75 nf=5 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 340 1350 0 1 {name=l85 lab=drainb}
+C {devices/lab_pin.sym} 300 1320 0 0 {name=l86 lab=gateb}
+C {devices/lab_pin.sym} 340 1290 0 1 {name=l87 lab=tail}
+C {devices/lab_pin.sym} 340 1320 0 1 {name=l88 lab=VDD}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1540 0 0 {name=MLOADA1 L=1 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 20 1510 0 1 {name=l89 lab=draina}
+C {devices/lab_pin.sym} -20 1540 0 0 {name=l90 lab=cmfb}
+C {devices/lab_pin.sym} 20 1570 0 1 {name=l91 lab=VSS}
+C {devices/lab_pin.sym} 20 1540 0 1 {name=l92 lab=VSS}
+T {load, 5 units of the cmfb diode, 25 uA} 40 1495 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 320 1540 0 0 {name=MLOADA2 L=1 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 340 1510 0 1 {name=l93 lab=draina}
+C {devices/lab_pin.sym} 300 1540 0 0 {name=l94 lab=cmfb}
+C {devices/lab_pin.sym} 340 1570 0 1 {name=l95 lab=VSS}
+C {devices/lab_pin.sym} 340 1540 0 1 {name=l96 lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 640 1540 0 0 {name=MLOADA3 L=1 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 660 1510 0 1 {name=l97 lab=draina}
+C {devices/lab_pin.sym} 620 1540 0 0 {name=l98 lab=cmfb}
+C {devices/lab_pin.sym} 660 1570 0 1 {name=l99 lab=VSS}
+C {devices/lab_pin.sym} 660 1540 0 1 {name=l100 lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 960 1540 0 0 {name=MLOADA4 L=1 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 980 1510 0 1 {name=l101 lab=draina}
+C {devices/lab_pin.sym} 940 1540 0 0 {name=l102 lab=cmfb}
+C {devices/lab_pin.sym} 980 1570 0 1 {name=l103 lab=VSS}
+C {devices/lab_pin.sym} 980 1540 0 1 {name=l104 lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1280 1540 0 0 {name=MLOADA5 L=1 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1300 1510 0 1 {name=l105 lab=draina}
+C {devices/lab_pin.sym} 1260 1540 0 0 {name=l106 lab=cmfb}
+C {devices/lab_pin.sym} 1300 1570 0 1 {name=l107 lab=VSS}
+C {devices/lab_pin.sym} 1300 1540 0 1 {name=l108 lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1760 0 0 {name=MLOADB1 L=1 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 20 1730 0 1 {name=l109 lab=drainb}
+C {devices/lab_pin.sym} -20 1760 0 0 {name=l110 lab=cmfb}
+C {devices/lab_pin.sym} 20 1790 0 1 {name=l111 lab=VSS}
+C {devices/lab_pin.sym} 20 1760 0 1 {name=l112 lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 320 1760 0 0 {name=MLOADB2 L=1 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 340 1730 0 1 {name=l113 lab=drainb}
+C {devices/lab_pin.sym} 300 1760 0 0 {name=l114 lab=cmfb}
+C {devices/lab_pin.sym} 340 1790 0 1 {name=l115 lab=VSS}
+C {devices/lab_pin.sym} 340 1760 0 1 {name=l116 lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 640 1760 0 0 {name=MLOADB3 L=1 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 660 1730 0 1 {name=l117 lab=drainb}
+C {devices/lab_pin.sym} 620 1760 0 0 {name=l118 lab=cmfb}
+C {devices/lab_pin.sym} 660 1790 0 1 {name=l119 lab=VSS}
+C {devices/lab_pin.sym} 660 1760 0 1 {name=l120 lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 960 1760 0 0 {name=MLOADB4 L=1 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 980 1730 0 1 {name=l121 lab=drainb}
+C {devices/lab_pin.sym} 940 1760 0 0 {name=l122 lab=cmfb}
+C {devices/lab_pin.sym} 980 1790 0 1 {name=l123 lab=VSS}
+C {devices/lab_pin.sym} 980 1760 0 1 {name=l124 lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1280 1760 0 0 {name=MLOADB5 L=1 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1300 1730 0 1 {name=l125 lab=drainb}
+C {devices/lab_pin.sym} 1260 1760 0 0 {name=l126 lab=cmfb}
+C {devices/lab_pin.sym} 1300 1790 0 1 {name=l127 lab=VSS}
+C {devices/lab_pin.sym} 1300 1760 0 1 {name=l128 lab=VSS}
+T {output chopper} 0 1980 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 2200 0 0 {name=MCHON1 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 20 2170 0 1 {name=l129 lab=draina}
+C {devices/lab_pin.sym} -20 2200 0 0 {name=l130 lab=Q}
+C {devices/lab_pin.sym} 20 2230 0 1 {name=l131 lab=gate2p}
+C {devices/lab_pin.sym} 20 2200 0 1 {name=l132 lab=VSS}
+T {lvt, the node sits near 0.6 V} 40 2155 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 320 2200 0 0 {name=MCHOP1 L=0.35 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 340 2230 0 1 {name=l133 lab=draina}
+C {devices/lab_pin.sym} 300 2200 0 0 {name=l134 lab=QB}
+C {devices/lab_pin.sym} 340 2170 0 1 {name=l135 lab=gate2p}
+C {devices/lab_pin.sym} 340 2200 0 1 {name=l136 lab=VDD}
+T {lvt minimum length} 360 2155 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 640 2200 0 0 {name=MCHON2 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 660 2170 0 1 {name=l137 lab=drainb}
+C {devices/lab_pin.sym} 620 2200 0 0 {name=l138 lab=Q}
+C {devices/lab_pin.sym} 660 2230 0 1 {name=l139 lab=gate2n}
+C {devices/lab_pin.sym} 660 2200 0 1 {name=l140 lab=VSS}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 960 2200 0 0 {name=MCHOP2 L=0.35 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 980 2230 0 1 {name=l141 lab=drainb}
+C {devices/lab_pin.sym} 940 2200 0 0 {name=l142 lab=QB}
+C {devices/lab_pin.sym} 980 2170 0 1 {name=l143 lab=gate2n}
+C {devices/lab_pin.sym} 980 2200 0 1 {name=l144 lab=VDD}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1280 2200 0 0 {name=MCHON3 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1300 2170 0 1 {name=l145 lab=drainb}
+C {devices/lab_pin.sym} 1260 2200 0 0 {name=l146 lab=QB}
+C {devices/lab_pin.sym} 1300 2230 0 1 {name=l147 lab=gate2p}
+C {devices/lab_pin.sym} 1300 2200 0 1 {name=l148 lab=VSS}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 2200 0 0 {name=MCHOP3 L=0.35 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1620 2230 0 1 {name=l149 lab=drainb}
+C {devices/lab_pin.sym} 1580 2200 0 0 {name=l150 lab=Q}
+C {devices/lab_pin.sym} 1620 2170 0 1 {name=l151 lab=gate2p}
+C {devices/lab_pin.sym} 1620 2200 0 1 {name=l152 lab=VDD}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1920 2200 0 0 {name=MCHON4 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1940 2170 0 1 {name=l153 lab=draina}
+C {devices/lab_pin.sym} 1900 2200 0 0 {name=l154 lab=QB}
+C {devices/lab_pin.sym} 1940 2230 0 1 {name=l155 lab=gate2n}
+C {devices/lab_pin.sym} 1940 2200 0 1 {name=l156 lab=VSS}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2240 2200 0 0 {name=MCHOP4 L=0.35 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 2260 2230 0 1 {name=l157 lab=draina}
+C {devices/lab_pin.sym} 2220 2200 0 0 {name=l158 lab=Q}
+C {devices/lab_pin.sym} 2260 2170 0 1 {name=l159 lab=gate2n}
+C {devices/lab_pin.sym} 2260 2200 0 1 {name=l160 lab=VDD}
+T {second stage and miller compensation} 0 2420 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 2640 0 0 {name=MOUTP L=0.5 W=40 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 20 2610 0 1 {name=l161 lab=OUTP}
+C {devices/lab_pin.sym} -20 2640 0 0 {name=l162 lab=gate2p}
+C {devices/lab_pin.sym} 20 2670 0 1 {name=l163 lab=VSS}
+C {devices/lab_pin.sym} 20 2640 0 1 {name=l164 lab=VSS}
+T {wide for gm near 1.7 mS at a 0.6 V gate} 40 2595 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 320 2640 0 0 {name=MOUTN L=0.5 W=40 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 340 2610 0 1 {name=l165 lab=OUTN}
+C {devices/lab_pin.sym} 300 2640 0 0 {name=l166 lab=gate2n}
+C {devices/lab_pin.sym} 340 2670 0 1 {name=l167 lab=VSS}
+C {devices/lab_pin.sym} 340 2640 0 1 {name=l168 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 640 2640 0 0 {name=RZP W=1.41 L=7 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 640 2610 0 0 {name=l169 lab=OUTP}
+C {devices/lab_pin.sym} 640 2670 0 0 {name=l170 lab=zerop}
+C {devices/lab_pin.sym} 620 2640 0 0 {name=l171 lab=VSS}
+T {about 1.9 kohm, moves the zero to the left half plane} 680 2595 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 960 2640 0 0 {name=RZN W=1.41 L=7 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 960 2610 0 0 {name=l172 lab=OUTN}
+C {devices/lab_pin.sym} 960 2670 0 0 {name=l173 lab=zeron}
+C {devices/lab_pin.sym} 940 2640 0 0 {name=l174 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1280 2640 0 0 {name=CCP model=cap_mim_m3_1 W=13 L=13 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1280 2610 0 0 {name=l175 lab=zerop}
+C {devices/lab_pin.sym} 1280 2670 0 0 {name=l176 lab=gate2p}
+T {about 0.35 pF, gm1/Cc near 120 MHz} 1320 2595 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 2640 0 0 {name=CCN model=cap_mim_m3_1 W=13 L=13 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1600 2610 0 0 {name=l177 lab=zeron}
+C {devices/lab_pin.sym} 1600 2670 0 0 {name=l178 lab=gate2n}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 2860 0 0 {name=MSRCP1 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 20 2890 0 1 {name=l179 lab=OUTP}
+C {devices/lab_pin.sym} -20 2860 0 0 {name=l180 lab=IB}
+C {devices/lab_pin.sym} 20 2830 0 1 {name=l181 lab=VDD}
+C {devices/lab_pin.sym} 20 2860 0 1 {name=l182 lab=VDD}
+T {output source 100 uA, sets p2 against the integrator load} 40 2815 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 320 2860 0 0 {name=MSRCP2 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 340 2890 0 1 {name=l183 lab=OUTP}
+C {devices/lab_pin.sym} 300 2860 0 0 {name=l184 lab=IB}
+C {devices/lab_pin.sym} 340 2830 0 1 {name=l185 lab=VDD}
+C {devices/lab_pin.sym} 340 2860 0 1 {name=l186 lab=VDD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 640 2860 0 0 {name=MSRCP3 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 660 2890 0 1 {name=l187 lab=OUTP}
+C {devices/lab_pin.sym} 620 2860 0 0 {name=l188 lab=IB}
+C {devices/lab_pin.sym} 660 2830 0 1 {name=l189 lab=VDD}
+C {devices/lab_pin.sym} 660 2860 0 1 {name=l190 lab=VDD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 960 2860 0 0 {name=MSRCP4 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 980 2890 0 1 {name=l191 lab=OUTP}
+C {devices/lab_pin.sym} 940 2860 0 0 {name=l192 lab=IB}
+C {devices/lab_pin.sym} 980 2830 0 1 {name=l193 lab=VDD}
+C {devices/lab_pin.sym} 980 2860 0 1 {name=l194 lab=VDD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1280 2860 0 0 {name=MSRCP5 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1300 2890 0 1 {name=l195 lab=OUTP}
+C {devices/lab_pin.sym} 1260 2860 0 0 {name=l196 lab=IB}
+C {devices/lab_pin.sym} 1300 2830 0 1 {name=l197 lab=VDD}
+C {devices/lab_pin.sym} 1300 2860 0 1 {name=l198 lab=VDD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 2860 0 0 {name=MSRCP6 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1620 2890 0 1 {name=l199 lab=OUTP}
+C {devices/lab_pin.sym} 1580 2860 0 0 {name=l200 lab=IB}
+C {devices/lab_pin.sym} 1620 2830 0 1 {name=l201 lab=VDD}
+C {devices/lab_pin.sym} 1620 2860 0 1 {name=l202 lab=VDD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1920 2860 0 0 {name=MSRCP7 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1940 2890 0 1 {name=l203 lab=OUTP}
+C {devices/lab_pin.sym} 1900 2860 0 0 {name=l204 lab=IB}
+C {devices/lab_pin.sym} 1940 2830 0 1 {name=l205 lab=VDD}
+C {devices/lab_pin.sym} 1940 2860 0 1 {name=l206 lab=VDD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2240 2860 0 0 {name=MSRCP8 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 2260 2890 0 1 {name=l207 lab=OUTP}
+C {devices/lab_pin.sym} 2220 2860 0 0 {name=l208 lab=IB}
+C {devices/lab_pin.sym} 2260 2830 0 1 {name=l209 lab=VDD}
+C {devices/lab_pin.sym} 2260 2860 0 1 {name=l210 lab=VDD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 3080 0 0 {name=MSRCP9 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 20 3110 0 1 {name=l211 lab=OUTP}
+C {devices/lab_pin.sym} -20 3080 0 0 {name=l212 lab=IB}
+C {devices/lab_pin.sym} 20 3050 0 1 {name=l213 lab=VDD}
+C {devices/lab_pin.sym} 20 3080 0 1 {name=l214 lab=VDD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 320 3080 0 0 {name=MSRCP10 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 340 3110 0 1 {name=l215 lab=OUTP}
+C {devices/lab_pin.sym} 300 3080 0 0 {name=l216 lab=IB}
+C {devices/lab_pin.sym} 340 3050 0 1 {name=l217 lab=VDD}
+C {devices/lab_pin.sym} 340 3080 0 1 {name=l218 lab=VDD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 3300 0 0 {name=MSRCN1 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 20 3330 0 1 {name=l219 lab=OUTN}
+C {devices/lab_pin.sym} -20 3300 0 0 {name=l220 lab=IB}
+C {devices/lab_pin.sym} 20 3270 0 1 {name=l221 lab=VDD}
+C {devices/lab_pin.sym} 20 3300 0 1 {name=l222 lab=VDD}
+T {output source 100 uA, sets p2 against the integrator load} 40 3255 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 320 3300 0 0 {name=MSRCN2 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 340 3330 0 1 {name=l223 lab=OUTN}
+C {devices/lab_pin.sym} 300 3300 0 0 {name=l224 lab=IB}
+C {devices/lab_pin.sym} 340 3270 0 1 {name=l225 lab=VDD}
+C {devices/lab_pin.sym} 340 3300 0 1 {name=l226 lab=VDD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 640 3300 0 0 {name=MSRCN3 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 660 3330 0 1 {name=l227 lab=OUTN}
+C {devices/lab_pin.sym} 620 3300 0 0 {name=l228 lab=IB}
+C {devices/lab_pin.sym} 660 3270 0 1 {name=l229 lab=VDD}
+C {devices/lab_pin.sym} 660 3300 0 1 {name=l230 lab=VDD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 960 3300 0 0 {name=MSRCN4 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 980 3330 0 1 {name=l231 lab=OUTN}
+C {devices/lab_pin.sym} 940 3300 0 0 {name=l232 lab=IB}
+C {devices/lab_pin.sym} 980 3270 0 1 {name=l233 lab=VDD}
+C {devices/lab_pin.sym} 980 3300 0 1 {name=l234 lab=VDD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1280 3300 0 0 {name=MSRCN5 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1300 3330 0 1 {name=l235 lab=OUTN}
+C {devices/lab_pin.sym} 1260 3300 0 0 {name=l236 lab=IB}
+C {devices/lab_pin.sym} 1300 3270 0 1 {name=l237 lab=VDD}
+C {devices/lab_pin.sym} 1300 3300 0 1 {name=l238 lab=VDD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 3300 0 0 {name=MSRCN6 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1620 3330 0 1 {name=l239 lab=OUTN}
+C {devices/lab_pin.sym} 1580 3300 0 0 {name=l240 lab=IB}
+C {devices/lab_pin.sym} 1620 3270 0 1 {name=l241 lab=VDD}
+C {devices/lab_pin.sym} 1620 3300 0 1 {name=l242 lab=VDD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1920 3300 0 0 {name=MSRCN7 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1940 3330 0 1 {name=l243 lab=OUTN}
+C {devices/lab_pin.sym} 1900 3300 0 0 {name=l244 lab=IB}
+C {devices/lab_pin.sym} 1940 3270 0 1 {name=l245 lab=VDD}
+C {devices/lab_pin.sym} 1940 3300 0 1 {name=l246 lab=VDD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2240 3300 0 0 {name=MSRCN8 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 2260 3330 0 1 {name=l247 lab=OUTN}
+C {devices/lab_pin.sym} 2220 3300 0 0 {name=l248 lab=IB}
+C {devices/lab_pin.sym} 2260 3270 0 1 {name=l249 lab=VDD}
+C {devices/lab_pin.sym} 2260 3300 0 1 {name=l250 lab=VDD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 3520 0 0 {name=MSRCN9 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 20 3550 0 1 {name=l251 lab=OUTN}
+C {devices/lab_pin.sym} -20 3520 0 0 {name=l252 lab=IB}
+C {devices/lab_pin.sym} 20 3490 0 1 {name=l253 lab=VDD}
+C {devices/lab_pin.sym} 20 3520 0 1 {name=l254 lab=VDD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 320 3520 0 0 {name=MSRCN10 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 340 3550 0 1 {name=l255 lab=OUTN}
+C {devices/lab_pin.sym} 300 3520 0 0 {name=l256 lab=IB}
+C {devices/lab_pin.sym} 340 3490 0 1 {name=l257 lab=VDD}
+C {devices/lab_pin.sym} 340 3520 0 1 {name=l258 lab=VDD}
+T {common-mode feedback} 0 3740 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 3960 0 0 {name=MCMTAIL1 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 20 3990 0 1 {name=l259 lab=cmtail}
+C {devices/lab_pin.sym} -20 3960 0 0 {name=l260 lab=IB}
+C {devices/lab_pin.sym} 20 3930 0 1 {name=l261 lab=VDD}
+C {devices/lab_pin.sym} 20 3960 0 1 {name=l262 lab=VDD}
+T {cmfb tail 20 uA} 40 3915 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 320 3960 0 0 {name=MCMTAIL2 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 340 3990 0 1 {name=l263 lab=cmtail}
+C {devices/lab_pin.sym} 300 3960 0 0 {name=l264 lab=IB}
+C {devices/lab_pin.sym} 340 3930 0 1 {name=l265 lab=VDD}
+C {devices/lab_pin.sym} 340 3960 0 1 {name=l266 lab=VDD}
+C {sky130_fd_pr/res_high_po.sym} 640 3960 0 0 {name=RSENSEP W=0.35 L=200 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 640 3930 0 0 {name=l267 lab=OUTP}
+C {devices/lab_pin.sym} 640 3990 0 0 {name=l268 lab=cmsense}
+C {devices/lab_pin.sym} 620 3960 0 0 {name=l269 lab=VSS}
+T {about 190 kohm, light load on the output} 680 3915 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 960 3960 0 0 {name=RSENSEN W=0.35 L=200 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 960 3930 0 0 {name=l270 lab=OUTN}
+C {devices/lab_pin.sym} 960 3990 0 0 {name=l271 lab=cmsense}
+C {devices/lab_pin.sym} 940 3960 0 0 {name=l272 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1280 3960 0 0 {name=CSENSEP model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1280 3930 0 0 {name=l273 lab=OUTP}
+C {devices/lab_pin.sym} 1280 3990 0 0 {name=l274 lab=cmsense}
+T {bypass keeps the sense pole out of the loop} 1320 3915 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 3960 0 0 {name=CSENSEN model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1600 3930 0 0 {name=l275 lab=OUTN}
+C {devices/lab_pin.sym} 1600 3990 0 0 {name=l276 lab=cmsense}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1920 3960 0 0 {name=MCMSENSE L=0.5 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1940 3990 0 1 {name=l277 lab=cmfb}
+C {devices/lab_pin.sym} 1900 3960 0 0 {name=l278 lab=cmsense}
+C {devices/lab_pin.sym} 1940 3930 0 1 {name=l279 lab=cmtail}
+C {devices/lab_pin.sym} 1940 3960 0 1 {name=l280 lab=VDD}
+T {small, little gate load on the sense node} 1960 3915 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2240 3960 0 0 {name=MCMREF L=0.5 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 2260 3990 0 1 {name=l281 lab=cmref}
+C {devices/lab_pin.sym} 2220 3960 0 0 {name=l282 lab=VCMO}
+C {devices/lab_pin.sym} 2260 3930 0 1 {name=l283 lab=cmtail}
+C {devices/lab_pin.sym} 2260 3960 0 1 {name=l284 lab=VDD}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 4180 0 0 {name=MCMDIODE1 L=1 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 20 4150 0 1 {name=l285 lab=cmfb}
+C {devices/lab_pin.sym} -20 4180 0 0 {name=l286 lab=cmfb}
+C {devices/lab_pin.sym} 20 4210 0 1 {name=l287 lab=VSS}
+C {devices/lab_pin.sym} 20 4180 0 1 {name=l288 lab=VSS}
+T {unit of the loads, 2 to 5} 40 4135 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 320 4180 0 0 {name=MCMREFD1 L=1 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 340 4150 0 1 {name=l289 lab=cmref}
+C {devices/lab_pin.sym} 300 4180 0 0 {name=l290 lab=cmref}
+C {devices/lab_pin.sym} 340 4210 0 1 {name=l291 lab=VSS}
+C {devices/lab_pin.sym} 340 4180 0 1 {name=l292 lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 640 4180 0 0 {name=MCMDIODE2 L=1 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 660 4150 0 1 {name=l293 lab=cmfb}
+C {devices/lab_pin.sym} 620 4180 0 0 {name=l294 lab=cmfb}
+C {devices/lab_pin.sym} 660 4210 0 1 {name=l295 lab=VSS}
+C {devices/lab_pin.sym} 660 4180 0 1 {name=l296 lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 960 4180 0 0 {name=MCMREFD2 L=1 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 980 4150 0 1 {name=l297 lab=cmref}
+C {devices/lab_pin.sym} 940 4180 0 0 {name=l298 lab=cmref}
+C {devices/lab_pin.sym} 980 4210 0 1 {name=l299 lab=VSS}
+C {devices/lab_pin.sym} 980 4180 0 1 {name=l300 lab=VSS}
+T {reset of the integrating capacitors} 0 4400 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 4620 0 0 {name=MRSTN1 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 4590 0 1 {name=l301 lab=INP}
+C {devices/lab_pin.sym} -20 4620 0 0 {name=l302 lab=ENB}
+C {devices/lab_pin.sym} 20 4650 0 1 {name=l303 lab=OUTN}
+C {devices/lab_pin.sym} 20 4620 0 1 {name=l304 lab=VSS}
+T {small, leakage only while running} 40 4575 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 320 4620 0 0 {name=MRSTP1 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 340 4650 0 1 {name=l305 lab=INP}
+C {devices/lab_pin.sym} 300 4620 0 0 {name=l306 lab=EN}
+C {devices/lab_pin.sym} 340 4590 0 1 {name=l307 lab=OUTN}
+C {devices/lab_pin.sym} 340 4620 0 1 {name=l308 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 640 4620 0 0 {name=MRSTN2 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 660 4590 0 1 {name=l309 lab=INN}
+C {devices/lab_pin.sym} 620 4620 0 0 {name=l310 lab=ENB}
+C {devices/lab_pin.sym} 660 4650 0 1 {name=l311 lab=OUTP}
+C {devices/lab_pin.sym} 660 4620 0 1 {name=l312 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 960 4620 0 0 {name=MRSTP2 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 980 4650 0 1 {name=l313 lab=INN}
+C {devices/lab_pin.sym} 940 4620 0 0 {name=l314 lab=EN}
+C {devices/lab_pin.sym} 980 4590 0 1 {name=l315 lab=OUTP}
+C {devices/lab_pin.sym} 980 4620 0 1 {name=l316 lab=VDD}
+T {wire loads} 0 4840 0 0 0.3 0.3 {}
+C {devices/capa.sym} 0 5060 0 0 {name=Cwire1 m=1 value=10f footprint=1206 device="ceramic capacitor"}
+C {devices/lab_pin.sym} 0 5030 0 0 {name=l317 lab=gatea}
+C {devices/lab_pin.sym} 0 5090 0 0 {name=l318 lab=VSS}
+T {estimated wire load} 40 5015 0 0 0.2 0.2 {}
+C {devices/capa.sym} 320 5060 0 0 {name=Cwire2 m=1 value=10f footprint=1206 device="ceramic capacitor"}
+C {devices/lab_pin.sym} 320 5030 0 0 {name=l319 lab=gateb}
+C {devices/lab_pin.sym} 320 5090 0 0 {name=l320 lab=VSS}
+T {estimated wire load} 360 5015 0 0 0.2 0.2 {}
+C {devices/capa.sym} 640 5060 0 0 {name=Cwire3 m=1 value=8f footprint=1206 device="ceramic capacitor"}
+C {devices/lab_pin.sym} 640 5030 0 0 {name=l321 lab=draina}
+C {devices/lab_pin.sym} 640 5090 0 0 {name=l322 lab=VSS}
+T {estimated wire load} 680 5015 0 0 0.2 0.2 {}
+C {devices/capa.sym} 960 5060 0 0 {name=Cwire4 m=1 value=8f footprint=1206 device="ceramic capacitor"}
+C {devices/lab_pin.sym} 960 5030 0 0 {name=l323 lab=drainb}
+C {devices/lab_pin.sym} 960 5090 0 0 {name=l324 lab=VSS}
+T {estimated wire load} 1000 5015 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1280 5060 0 0 {name=Cwire5 m=1 value=8f footprint=1206 device="ceramic capacitor"}
+C {devices/lab_pin.sym} 1280 5030 0 0 {name=l325 lab=gate2p}
+C {devices/lab_pin.sym} 1280 5090 0 0 {name=l326 lab=VSS}
+T {estimated wire load} 1320 5015 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1600 5060 0 0 {name=Cwire6 m=1 value=8f footprint=1206 device="ceramic capacitor"}
+C {devices/lab_pin.sym} 1600 5030 0 0 {name=l327 lab=gate2n}
+C {devices/lab_pin.sym} 1600 5090 0 0 {name=l328 lab=VSS}
+T {estimated wire load} 1640 5015 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1920 5060 0 0 {name=Cwire7 m=1 value=5f footprint=1206 device="ceramic capacitor"}
+C {devices/lab_pin.sym} 1920 5030 0 0 {name=l329 lab=cmsense}
+C {devices/lab_pin.sym} 1920 5090 0 0 {name=l330 lab=VSS}
+T {estimated wire load} 1960 5015 0 0 0.2 0.2 {}
+C {devices/capa.sym} 2240 5060 0 0 {name=Cwire8 m=1 value=5f footprint=1206 device="ceramic capacitor"}
+C {devices/lab_pin.sym} 2240 5030 0 0 {name=l331 lab=cmfb}
+C {devices/lab_pin.sym} 2240 5090 0 0 {name=l332 lab=VSS}
+T {estimated wire load} 2280 5015 0 0 0.2 0.2 {}
+C {devices/capa.sym} 0 5280 0 0 {name=Cwire9 m=1 value=10f footprint=1206 device="ceramic capacitor"}
+C {devices/lab_pin.sym} 0 5250 0 0 {name=l333 lab=tail}
+C {devices/lab_pin.sym} 0 5310 0 0 {name=l334 lab=VSS}
+T {estimated wire load} 40 5235 0 0 0.2 0.2 {}
