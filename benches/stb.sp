@@ -10,14 +10,18 @@ telrix loop gains of the integrator, common-mode, regulator and ptat loops
 * The integrator is rebuilt here from the same two cells with its differential
 * loop broken between the virtual grounds and the OTA inputs, which are gates.
 * The inductors close the loop for the operating point and open it above a few
-* hertz; the OTA follows its own output at DC, so the outputs sit at mid-ramp.
+* hertz. Through the offsets the OTA holds OUTP at 0.28 V and OUTN at 0.42 V
+* with the virtual grounds at 0.33 V, the state just after a falling edge, so
+* OUTP lies below both thresholds and the comparator has one DC state only.
 .subckt integ IN1 IN2 OUTP OUTN VC1 VC2 VCMO Q QB IB EN VDD VSS
 xcore IN1 IN2 vg1 vg2 OUTN OUTP VC1 VC2 VSS mrc_core
 xota inp inn OUTP OUTN VCMO Q QB IB EN VDD VSS ota_fd
 lbreak_p vg1 inp 1e9
 lbreak_n vg2 inn 1e9
-lhold_p OUTN inp 1e9
-lhold_n OUTP inn 1e9
+lhold_p OUTN hold_p 1e9
+voffset_p hold_p inp dc 0.09
+lhold_n OUTP hold_n 1e9
+voffset_n inn hold_n dc 0.05
 cinject_p inp drive_p 1
 cinject_n inn drive_n 1
 vinject_p drive_p VSS dc 0 ac 0

@@ -23,5 +23,8 @@ foreach code {0 63} {
     } message]} {
         fail $message
     }
-    puts [format "f_code%d_mhz = %.5f" $code [expr {[dict get $figures frequency] * 1e-6}]]
+    set frequency($code) [dict get $figures frequency]
+}
+foreach code {0 63} {
+    puts [format "f_code%d_mhz = %.5f" $code [expr {$frequency($code) * 1e-6}]]
 }

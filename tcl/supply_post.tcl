@@ -21,6 +21,8 @@ foreach {name vdd} {low 1.62 high 1.98} {
         fail $message
     }
     set frequency($name) [dict get $figures frequency]
+}
+foreach name {low high} {
     puts [format "f_vdd_%s_mhz = %.5f" $name [expr {$frequency($name) * 1e-6}]]
 }
 puts [format "dfreq_pct = %.4f" [expr {100.0 * ($frequency(high) / $frequency(low) - 1)}]]

@@ -305,3 +305,39 @@ for {set i 0} {$i < 12} {incr i} {
 }
 make_oscillator fail_never_settles [dict create periods $periods]
 make_failure fail_never_settles "never settles"
+
+# two-table cases for range_post.tcl and supply_post.tcl
+proc make_clock_table {path level periods duty} {
+    set edges [clock_edges 0.2e-6 $periods $duty]
+    set clock [clock_points $edges 1e-9 1e-9 $level]
+    set enable [list 0.0 0.0 {*}[ramp_points 0.0 $level 0.1e-6 2e-9]]
+    set stop [expr {[lindex $edges end-1] + 0.4 * [lindex $periods end]}]
+    set times [sample_times $stop 1e-9 [concat [breakpoints_of $clock] [breakpoints_of $enable]]]
+    write_table $path {time v(en) v(clkout)} \
+        [list $times [evaluate $enable $times] [evaluate $clock $times]]
+}
+
+foreach old [glob -nocomplain -directory $case_dir -type d *] {
+    file delete -force $old
+}
+
+# unequal frequencies, so a swapped file is caught
+file mkdir [file join $case_dir range_pair]
+make_clock_table [file join $case_dir range_pair code0.txt] 1.8 [repeat_period 250e-9 10] 0.5
+make_clock_table [file join $case_dir range_pair code63.txt] 1.8 [repeat_period 80e-9 16] 0.5
+write_expect [file join $case_dir range_pair.expect] [list \
+    script range_post.tcl directory range_pair args {-vdd 1.8} \
+    f_code0_mhz 4.0 f_code63_mhz 12.5]
+
+file mkdir [file join $case_dir range_missing]
+make_clock_table [file join $case_dir range_missing code0.txt] 1.8 [repeat_period 250e-9 10] 0.5
+write_expect [file join $case_dir fail_range_missing.expect] [list \
+    script range_post.tcl directory range_missing args {-vdd 1.8} error "code63.txt: no such file"]
+
+# each table at its own supply, the faster one at 1.98 V
+file mkdir [file join $case_dir supply_pair]
+make_clock_table [file join $case_dir supply_pair vdd_low.txt] 1.62 [repeat_period 125e-9 16] 0.5
+make_clock_table [file join $case_dir supply_pair vdd_high.txt] 1.98 [repeat_period [expr {125e-9 / 1.0125}] 16] 0.5
+write_expect [file join $case_dir supply_pair.expect] [list \
+    script supply_post.tcl directory supply_pair args {} \
+    f_vdd_low_mhz 8.0 f_vdd_high_mhz 8.1 dfreq_pct 1.25]

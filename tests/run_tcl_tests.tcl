@@ -1,7 +1,7 @@
 #!/usr/bin/env tclsh
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-set script [file join $root tcl osc_post.tcl]
+set script_dir [file join $root tcl]
 set case_dir [file join $root tests cases]
 
 # Tolerances catch a factor of 2, a swapped edge or a sign with a wide margin.
@@ -10,6 +10,11 @@ set tolerance {
     duty_pct   {absolute 0.2}
     t_start_us {absolute 0.002}
     t_bias_us  {absolute 0.002}
+    f_code0_mhz   {relative 0.001}
+    f_code63_mhz  {relative 0.001}
+    f_vdd_low_mhz  {relative 0.001}
+    f_vdd_high_mhz {relative 0.001}
+    dfreq_pct     {absolute 0.01}
 }
 
 proc read_expect {path} {
@@ -25,8 +30,7 @@ proc read_expect {path} {
 }
 
 # exit status, stdout and stderr of one run
-proc run_post {file arguments} {
-    global script
+proc run_post {script file arguments} {
     set error_file [file tempfile error_path]
     close $error_file
     set status 0
@@ -60,13 +64,20 @@ proc figures_of {output} {
 }
 
 proc check_case {name} {
-    global case_dir tolerance
+    global case_dir script_dir tolerance
     set expect [read_expect [file join $case_dir $name.expect]]
     set file [file join $case_dir $name.txt]
     if {[dict exists $expect file]} {
         set file [file join $case_dir [dict get $expect file]]
     }
-    lassign [run_post $file [dict get $expect args]] status output errors
+    if {[dict exists $expect directory]} {
+        set file [file join $case_dir [dict get $expect directory]]
+    }
+    set script osc_post.tcl
+    if {[dict exists $expect script]} {
+        set script [dict get $expect script]
+    }
+    lassign [run_post [file join $script_dir $script] $file [dict get $expect args]] status output errors
 
     if {[dict exists $expect error]} {
         set message [dict get $expect error]
@@ -86,7 +97,9 @@ proc check_case {name} {
         return "exit $status: $errors"
     }
     set figures [figures_of $output]
-    set wanted [lsort [lsearch -all -inline -not -exact [dict keys $expect] args]]
+    set wanted [lsort [lmap key [dict keys $expect] {
+        expr {$key in {args script directory file} ? [continue] : $key}
+    }]]
     if {[lsort [dict keys $figures]] ne $wanted} {
         return "printed [lsort [dict keys $figures]], expected $wanted"
     }

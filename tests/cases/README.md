@@ -29,3 +29,6 @@ Every clock edge is a linear ramp centred on its chosen time, so its VDD/2 cross
 | fail_too_few_periods | six whole periods | truncated waveform |
 | fail_too_few_settled | six settled periods after six slow ones | too few settled periods |
 | fail_never_settles | periods growing 3% each | clock never settles |
+| range_pair | folder with code0.txt at 4.0 MHz and code63.txt at 12.5 MHz | range_post.tcl reads each file under its own code |
+| fail_range_missing | folder range_missing without code63.txt | missing file, nothing printed |
+| supply_pair | folder with vdd_low.txt at 1.62 V, 8.0 MHz and vdd_high.txt at 1.98 V, 8.1 MHz | supply_post.tcl thresholds and the sign of dfreq_pct |
