@@ -41,3 +41,43 @@ With the output mirror at 4/4 under 4/1, I_P at IP_OUT = 0.3 V was 4.3% low at s
 ## Slow PTAT start
 
 Large gate area (8/8) on the input branch of the ptat's bias made its outputs take about 200 ns to start. Smaller devices fixed it (ptat bench).
+
+## OTA bias mirror without headroom at ss_cold
+
+The OTA's bias mirror first used pfet_01v8 units. At ss_cold the IB diode sat at VDD - 1.35 V, which left the bias cell's sink no headroom. The mirror uses pfet_01v8_lvt units now, with the IB pin at 0.70 V at ss_cold and 0.91 V at ss_hot (OTA loop-gain bench).
+
+## OTA bandwidth short at ss_hot
+
+With a Miller capacitor of 15 um by 15 um and a 0.7 kohm nulling resistor, gm1/Cc was 78 MHz at ss_hot, below the 80 MHz of the plan. The capacitor is 13 um by 13 um and the resistor 1.9 kohm now, which gives 101 MHz and a phase margin of 61 degrees or more (OTA loop-gain bench, four corners).
+
+## Comparator pair in triode
+
+The first comparator had diode loads, which put the pair's drains at 0.9 V, so the pair sat in triode with a preamplifier gain of 0.9 and delays of 7 to 12 ns. res_high_po loads fixed it (comparator delay bench).
+
+## Comparator offset and unequal delays
+
+The output inverter of the second cut tripped near the top of the decision node's range, where the stage has little gain, which gave 9 to 25 mV of systematic offset and unequal delays. A second preamplifier and a decision stage that steers fully fixed it. An inverter threshold that follows VDD still left rise and fall delays 0.9 ns apart at ff_cold, so the output stage is a replica of the decision stage's load, which trips where the decision stage balances. Its first mirror copies (2 um by 1 um) added 17 fF to the decision node and 4.0 ns of delay at ss_hot; copies of 1 um by 0.5 um give 2.9 ns (comparator delay bench).
+
+## Comparator glitch at enable
+
+Pulling the replica stage's output low while EN was low made OUT rise for about 10 ns after EN rose. That node is pulled high now, by a PMOS gated by EN (comparator enable bench).
+
+## Threshold dip fired the comparator twice
+
+The first whole-oscillator run at tt (osc bench) measured 16.3 MHz, twice the expected rate. At each falling edge of Q the threshold node VTH floated during the break-before-make of sw_ref, took the charge of the opening switch and dipped from 0.30 V to 0.245 V, below OUTP, and the comparator fired a second time. The threshold switches of sw_ref now run on Q and QB directly, so they make before they break, and VTH carries 0.2 pF of MIM. The same run then gave 8.24 MHz with no second edge.
+
+## Loop gain cut at the OTA outputs
+
+The first stb bench cut the integrator loop at the OTA outputs, which also cut the OTA's own Miller loop, and read a phase margin of 22.6 degrees at tt. The loop is now broken at the OTA inputs, which are gates, inside a bench copy of integ built from the same two cells, and reads 68.4 degrees, within a degree of a separate inductor break on the integrator alone.
+
+## Positive loop read as a large margin
+
+A Miller capacitor on the wrong node turns the differential loop positive, and the phase of T at crossover then read +136 degrees, a margin of 316 degrees that passed. The stb bench folds every margin into -180 to 180 degrees, so that loop reads -44 degrees.
+
+## Operating point of the stb bench at ss_cold
+
+At ss_cold the operating point of the whole oscillator failed in every homotopy that ngspice offers, and its transient fallback settled into a false state with one OTA output at 1.5 V, where the PMOS input pair is cut off. The bench now loosens abstol to 0.1 nA and vntol to 10 uV for its operating point and holds the integrator through its DC paths at OUTP = 0.28 V and OUTN = 0.42 V, below both thresholds, so the comparator has a single DC state. The clean circuit then converges at all four corners. The operating point remains sensitive to node order at ss_cold: the planted fault with the two Miller capacitors swapped between sides failed it there, while the same capacitors moved ahead of the output chopper converge. A more robust operating point for this bench is still to be found.
+
+## Whole oscillator at ss_cold and ss_hot
+
+The osc bench at ss_cold and at ss_hot (`signoff sim signoff/telrix.toml osc`) oscillated at both corners with no change to the cells. At code 32 it runs at 8.38 MHz at ss_cold and 5.90 MHz at ss_hot, against 8.15 MHz at tt. The low figure at ss_hot is the spread that the trim removes, since code 63 reaches 9.29 MHz there (range bench), and the main_typ row judges code 32 at tt alone.
