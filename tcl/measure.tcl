@@ -255,3 +255,10 @@ proc measure::bias_settle {table bias_name t_en} {
     set bias [measure::column $table $bias_name]
     return [expr {max(0.0, [measure::settle_time $times $bias $settle_tolerance] - $t_en)}]
 }
+
+# frequency of the settled clock in one table of a bench with v(en) and v(clkout)
+proc measure::clock_frequency {path vdd} {
+    set table [measure::read_table $path]
+    set figures [measure::oscillator $table [expr {$vdd / 2.0}] v(clkout) v(en)]
+    return [dict get $figures frequency]
+}

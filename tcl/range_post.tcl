@@ -17,13 +17,9 @@ if {![string is double -strict $vdd] || $vdd <= 0 || $vdd > 10} {
 }
 
 foreach code {0 63} {
-    if {[catch {
-        set table [measure::read_table [file join $directory code$code.txt]]
-        set figures [measure::oscillator $table [expr {$vdd / 2.0}] v(clkout) v(en)]
-    } message]} {
-        fail $message
+    if {[catch {measure::clock_frequency [file join $directory code$code.txt] $vdd} frequency($code)]} {
+        fail $frequency($code)
     }
-    set frequency($code) [dict get $figures frequency]
 }
 foreach code {0 63} {
     puts [format "f_code%d_mhz = %.5f" $code [expr {$frequency($code) * 1e-6}]]

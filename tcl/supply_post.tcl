@@ -14,13 +14,9 @@ set directory [lindex $argv 0]
 
 # the deck runs 1.62 V first, then 1.98 V
 foreach {name vdd} {low 1.62 high 1.98} {
-    if {[catch {
-        set table [measure::read_table [file join $directory vdd_$name.txt]]
-        set figures [measure::oscillator $table [expr {$vdd / 2.0}] v(clkout) v(en)]
-    } message]} {
-        fail $message
+    if {[catch {measure::clock_frequency [file join $directory vdd_$name.txt] $vdd} frequency($name)]} {
+        fail $frequency($name)
     }
-    set frequency($name) [dict get $figures frequency]
 }
 foreach name {low high} {
     puts [format "f_vdd_%s_mhz = %.5f" $name [expr {$frequency($name) * 1e-6}]]
