@@ -26,9 +26,11 @@ tcl-test:
 signoff: netlist
 	signoff run $(CONFIG)
 
-test: netlist tcl-test signoff
+test: netlist
+	signoff run $(CONFIG)
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
+	tclsh tests/run_tcl_tests.tcl
 
 clean:
 	rm -rf build

@@ -49,7 +49,7 @@ Leaf cells are xschem schematics in `xschem/`, the levels above (`integ`, `telri
 
 ## Results
 
-Every figure below comes from the schematic (no layout is extracted yet), simulated in ngspice by `signoff run signoff/telrix.toml` with the bench named in the table. The benches load CLKOUT with 50 fF and a clkbuf_4, feed the references through 100 ohm and IBIAS from a 10 uA source with 10 Mohm of output resistance.
+Every figure below comes from the schematic (no layout is extracted yet), simulated in ngspice by `signoff run signoff/telrix.toml` in `make test` on a clean clone, with the bench named in the table. That run ends in SIGNOFF OPEN: every row that it measures is met, the stretch row aside, and the rows that need the model, the trim search and the flow stand in `signoff/pending`. The benches load CLKOUT with 50 fF and a clkbuf_4, feed the references through 100 ohm and IBIAS from a 10 uA source with 10 Mohm of output resistance.
 
 | Figure | tt | ss_hot | ff_cold | ss_cold | Limit | Bench |
 |---|---|---|---|---|---|---|
@@ -60,9 +60,9 @@ Every figure below comes from the schematic (no layout is extracted yet), simula
 | Oscillation after EN (us) | 1.123 | 1.602 | 0.822 | 1.307 | at most 3 | osc |
 | PTAT current settled after EN (us) | 0.501 | 0.590 | 0.441 | 0.592 | at most 3 | osc |
 | Supply current (mA) | 0.512 | 0.500 | 0.529 | 0.474 | at most 1.6 at tt | osc |
-| OTA differential loop phase margin (deg) | 68.4 | 65.9 | 69.4 | 78.0 | at least 45 | stb |
-| OTA common-mode loop phase margin (deg) | 71.3 | 74.0 | 67.8 | 73.6 | at least 45 | stb |
-| Regulator loop phase margin (deg) | 60.3 | 82.2 | 58.3 | 64.1 | at least 45 | stb |
+| OTA differential loop phase margin (deg) | 69.3 | 66.7 | 70.5 | 79.2 | at least 45 | stb |
+| OTA common-mode loop phase margin (deg) | 71.5 | 74.1 | 68.1 | 73.9 | at least 45 | stb |
+| Regulator loop phase margin (deg) | 60.3 | 81.9 | 58.3 | 63.7 | at least 45 | stb |
 | PTAT amplifier loop phase margin (deg) | 73.5 | 73.7 | 74.2 | 71.4 | at least 45 | stb |
 | Frequency change from 1.62 V to 1.98 V at code 32 (%) | 2.36 | | | | -2 to 2, stretch | supply |
 
@@ -73,7 +73,7 @@ The duty cycle at code 32 is printed for information; the specification judges i
 | Command | What it does |
 |---|---|
 | `make typ` | netlists the cells and runs the whole oscillator at the typical corner, code 32 (`signoff sim signoff/telrix.toml osc --corner tt`) |
-| `make test` | netlists the cells, runs the Tcl measurement tests, runs `signoff run signoff/telrix.toml` and prints `signoff/pending`; `.ci/run` calls it |
+| `make test` | netlists the cells, runs `signoff run signoff/telrix.toml`, prints `signoff/pending` and runs the Tcl measurement tests; `.ci/run` calls it |
 
 ## Tools
 
