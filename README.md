@@ -1,6 +1,6 @@
 # Telrix
 
-Telrix is a self-calibrating 8 MHz relaxation oscillator on SKY130, intended as the fast system clock of automotive and industrial microcontrollers. A fully differential MRC-C integrator ramps between two thresholds taken from the bench references. A comparator watches the positive integrator output and, through transmission gates, reverses the reference on the MOS resistive circuit (the Czarnul quad) and selects the next threshold. The quad's conductance is linear in VC1 - VC2, which a 6-bit geometric string DAC sets, so the frequency rises by a near-constant ratio with each code step. A PTAT current down the string makes VC1 - VC2 track absolute temperature, and a regulator holds the top of the string at 1.55 V whatever the supply. At power-up a successive-approximation search is to trim the code against a 1 MHz reference clock.
+Telrix is a self-calibrating 8 MHz relaxation oscillator on SKY130, intended as the fast system clock of automotive and industrial microcontrollers. A fully differential MRC-C integrator ramps between two thresholds taken from the bench references. A comparator watches the positive integrator output and, through transmission gates, reverses the reference on the MOS resistive circuit (the Czarnul quad) and selects the next threshold. The quad's conductance is linear in VC1 - VC2, which a 6-bit geometric string DAC sets, so the frequency rises by a near-constant ratio with each code step. A PTAT current down the string makes VC1 - VC2 track absolute temperature, and a regulator holds the top of the string at 1.55 V whatever the supply. A successive-approximation search will trim the code at power-up against a 1 MHz reference clock.
 
 This release holds the whole oscillator as first-cut transistor circuits, judged at the four corners of the specification. The trim search, the Verilog-A model, the drawn core and the flow are not built yet, and every row that needs them stands in `signoff/pending`.
 
