@@ -1,5 +1,10 @@
 * whole-oscillator fixture: references, bias, enable, code and clock load
 
+* Keep reltol at 1e-4. At the default 1e-3 the ramps lose charge from step to
+* step and single periods scatter by several percent once the step follows the
+* edges; a fixed 0.1 ns bound hid this at ten times the cost.
+.options reltol=1e-4 trtol=1
+
 * supply and references
 vdd vdd 0 {vdd}
 vrefp_source refp_source 0 0.55
@@ -13,8 +18,9 @@ ibias bias_supply ibias 10u
 rbias_out bias_supply ibias 10meg
 cbias_out ibias 0 1p
 
-* enable edge and code
-ven en_source 0 pwl(0 {en_initial} 100n {en_initial} 100.2n {vdd})
+* enable edge, a disable at t_disable for 0.5 us, and code
+ven en_source 0 pwl(0 {en_initial} 100n {en_initial} 100.2n {vdd} {t_disable} {vdd}
++ {t_disable+0.2n} {en_initial} {t_disable+500n} {en_initial} {t_disable+500.2n} {vdd})
 ren en_source en 1k
 vcode5 code5 0 {vdd*floor(code/32)}
 vcode4 code4 0 {vdd*(floor(code/16)-2*floor(code/32))}

@@ -1,7 +1,7 @@
 telrix loop gains of the integrator, common-mode, regulator and ptat loops
 .include spice/telrix_osc.spice
 .include benches/fixture.spice
-.param code=32 en_initial='vdd'
+.param code=32 en_initial='vdd' t_disable=1
 
 * Loosen the absolute tolerances for the operating point, which otherwise fails
 * at ss_cold where the DAC drives the quad gates; the loop gains are linear.

@@ -3,7 +3,7 @@
 .subckt telrix_osc VDD VSS VREFP VREFN IBIAS EN CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 CLKOUT
 
 * bias and string references
-xbias IBIAS EN ib_ota ib_cmp ib_ldo ib_ptat VDD VSS bias
+xbias IBIAS EN ib_ota ib_cmp ib_ldo ib_ptat ib_start VDD VSS bias
 xptat ip ib_ptat EN VDD VSS ptat
 xldo VREFP vtop ib_ldo EN VDD VSS dac_ldo
 xdac CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 vtop ip vc1 vc2 VDD VSS dac6
@@ -15,7 +15,7 @@ xsw VREFP VREFN in1 in2 vth_h vth_l vth q qb VDD VSS sw_ref
 * integrator, comparator, output
 xint in1 in2 outp outn vc1 vc2 vcmo q qb ib_ota EN VDD VSS integ
 xcmp outp vth decision ib_cmp EN VDD VSS comp
-xbuf decision EN q qb CLKOUT VDD VSS outbuf
+xbuf decision EN ib_start q qb CLKOUT VDD VSS outbuf
 
 * estimated wire loads between blocks
 cwire_in1 in1 VSS 20f

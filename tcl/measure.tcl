@@ -203,6 +203,31 @@ proc measure::settle_time {times values tolerance} {
 namespace eval measure {
     variable settle_tolerance 0.01
     variable minimum_periods 8
+    variable minimum_restart_periods 4
+}
+
+# each rising crossing of the enable, paired with the next falling one or the
+# end of the table
+proc measure::enable_windows {times enable threshold} {
+    set falls [measure::crossings $times $enable $threshold fall]
+    set windows {}
+    foreach rise [measure::crossings $times $enable $threshold rise] {
+        set end [lindex $times end]
+        foreach fall $falls {
+            if {$fall > $rise} {
+                set end $fall
+                break
+            }
+        }
+        lappend windows [list $rise $end]
+    }
+    return $windows
+}
+
+proc measure::within {values from to} {
+    return [lmap value $values {
+        expr {$value >= $from && $value < $to ? $value : [continue]}
+    }]
 }
 
 proc measure::oscillator {table threshold clock_name enable_name} {
@@ -213,17 +238,13 @@ proc measure::oscillator {table threshold clock_name enable_name} {
     set enable [measure::column $table $enable_name]
     set clock [measure::column $table $clock_name]
 
-    set t_en [lindex [measure::crossings $times $enable $threshold rise] 0]
-    if {$t_en eq ""} {
+    set windows [measure::enable_windows $times $enable $threshold]
+    if {[llength $windows] == 0} {
         error "$path: no enable edge, $enable_name never rises through [format %g $threshold] V"
     }
+    lassign [lindex $windows 0] t_en t_off
 
-    set rises {}
-    foreach t [measure::crossings $times $clock $threshold rise] {
-        if {$t >= $t_en} {
-            lappend rises $t
-        }
-    }
+    set rises [measure::within [measure::crossings $times $clock $threshold rise] $t_en $t_off]
     set falls [measure::crossings $times $clock $threshold fall]
     set periods [measure::periods $rises]
     set count [llength $periods]
@@ -245,20 +266,97 @@ proc measure::oscillator {table threshold clock_name enable_name} {
     }
     lassign $figures frequency duty
     return [dict create t_en $t_en frequency $frequency duty $duty \
-        t_start [expr {[lindex $used 0] - $t_en}]]
+        t_start [expr {[lindex $used 0] - $t_en}] final $final t_off $t_off]
 }
 
-# last time outside the settle band, counted from the enable edge
-proc measure::bias_settle {table bias_name t_en} {
+# Start-up figures over every enable window, against the settled period of the
+# first (reference):
+#   period_min  shortest period between rises, from each enable on
+#   pulse_min   narrowest high or low pulse that starts and ends inside a window
+#   restarts    for each later enable, the rise that starts the first period
+#               after which every period lies within 1% of the reference
+proc measure::start_figures {table threshold clock_name enable_name reference} {
     variable settle_tolerance
+    variable minimum_restart_periods
+    set path [dict get $table path]
     set times [measure::scale $table]
-    set bias [measure::column $table $bias_name]
+    set windows [measure::enable_windows $times [measure::column $table $enable_name] $threshold]
+    set clock [measure::column $table $clock_name]
+    set all_rises [measure::crossings $times $clock $threshold rise]
+    set all_falls [measure::crossings $times $clock $threshold fall]
+
+    set period_min {}
+    set pulse_min {}
+    set restarts {}
+    set number 0
+    foreach window $windows {
+        incr number
+        lassign $window t_en t_off
+        set rises [measure::within $all_rises $t_en $t_off]
+        set falls [measure::within $all_falls $t_en $t_off]
+        set periods [measure::periods $rises]
+        set edges [lsort -real -index 0 [concat \
+            [lmap t $rises {list $t rise}] [lmap t $falls {list $t fall}]]]
+        set pulses {}
+        foreach this [lrange $edges 0 end-1] next [lrange $edges 1 end] {
+            if {[lindex $this 1] ne [lindex $next 1]} {
+                lappend pulses [expr {[lindex $next 0] - [lindex $this 0]}]
+            }
+        }
+        foreach value $periods {
+            if {$period_min eq "" || $value < $period_min} {
+                set period_min $value
+            }
+        }
+        foreach value $pulses {
+            if {$pulse_min eq "" || $value < $pulse_min} {
+                set pulse_min $value
+            }
+        }
+        if {$number == 1} {
+            continue
+        }
+
+        set start [llength $periods]
+        for {set i [expr {[llength $periods] - 1}]} {$i >= 0} {incr i -1} {
+            if {abs([lindex $periods $i] - $reference) > $settle_tolerance * $reference} {
+                break
+            }
+            set start $i
+        }
+        set settled [expr {[llength $periods] - $start}]
+        if {$settled < $minimum_restart_periods} {
+            error "$path: too few periods after enable $number, $clock_name has $settled whole periods within 1% of the settled period, at least $minimum_restart_periods are needed (truncated waveform?)"
+        }
+        lappend restarts [expr {[lindex $rises $start] - $t_en}]
+    }
+    if {$period_min eq "" || $pulse_min eq ""} {
+        error "$path: $clock_name has no whole period or pulse after enable"
+    }
+    return [dict create period_min $period_min pulse_min $pulse_min restarts $restarts]
+}
+
+# last time outside the settle band before the enable falls again, counted
+# from the enable edge
+proc measure::bias_settle {table bias_name t_en t_off} {
+    variable settle_tolerance
+    set times {}
+    set bias {}
+    foreach t [measure::scale $table] v [measure::column $table $bias_name] {
+        if {$t < $t_off} {
+            lappend times $t
+            lappend bias $v
+        }
+    }
     return [expr {max(0.0, [measure::settle_time $times $bias $settle_tolerance] - $t_en)}]
 }
 
-# frequency of the settled clock in one table of a bench with v(en) and v(clkout)
-proc measure::clock_frequency {path vdd} {
+# settled figures of one table of a bench with v(en) and v(clkout)
+proc measure::clock_table {path vdd} {
     set table [measure::read_table $path]
-    set figures [measure::oscillator $table [expr {$vdd / 2.0}] v(clkout) v(en)]
-    return [dict get $figures frequency]
+    return [measure::oscillator $table [expr {$vdd / 2.0}] v(clkout) v(en)]
+}
+
+proc measure::clock_frequency {path vdd} {
+    return [dict get [measure::clock_table $path $vdd] frequency]
 }

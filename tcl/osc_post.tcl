@@ -46,8 +46,11 @@ proc main {argv} {
         set table [measure::read_table [dict get $options file]]
         set figures [measure::oscillator $table $threshold \
             [dict get $options clock] [dict get $options enable]]
+        set start [measure::start_figures $table $threshold [dict get $options clock] \
+            [dict get $options enable] [dict get $figures final]]
         if {[dict exists $options bias]} {
-            set t_bias [measure::bias_settle $table [dict get $options bias] [dict get $figures t_en]]
+            set t_bias [measure::bias_settle $table [dict get $options bias] \
+                [dict get $figures t_en] [dict get $figures t_off]]
         }
     } message]} {
         fail $message
@@ -56,6 +59,13 @@ proc main {argv} {
     puts [format "freq_mhz = %.5f" [expr {[dict get $figures frequency] * 1e-6}]]
     puts [format "duty_pct = %.3f" [dict get $figures duty]]
     puts [format "t_start_us = %.4f" [expr {[dict get $figures t_start] * 1e6}]]
+    set final [dict get $figures final]
+    puts [format "period_min_pct = %.3f" [expr {100.0 * ([dict get $start period_min] / $final - 1)}]]
+    puts [format "pulse_min_pct = %.3f" [expr {100.0 * [dict get $start pulse_min] / $final}]]
+    set restarts [dict get $start restarts]
+    if {[llength $restarts] > 0} {
+        puts [format "t_restart_us = %.4f" [expr {[tcl::mathfunc::max {*}$restarts] * 1e6}]]
+    }
     if {[info exists t_bias]} {
         puts [format "t_bias_us = %.4f" [expr {$t_bias * 1e6}]]
     }

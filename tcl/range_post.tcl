@@ -17,10 +17,11 @@ if {![string is double -strict $vdd] || $vdd <= 0 || $vdd > 10} {
 }
 
 foreach code {0 63} {
-    if {[catch {measure::clock_frequency [file join $directory code$code.txt] $vdd} frequency($code)]} {
-        fail $frequency($code)
+    if {[catch {measure::clock_table [file join $directory code$code.txt] $vdd} figures($code)]} {
+        fail $figures($code)
     }
 }
 foreach code {0 63} {
-    puts [format "f_code%d_mhz = %.5f" $code [expr {$frequency($code) * 1e-6}]]
+    puts [format "f_code%d_mhz = %.5f" $code [expr {[dict get $figures($code) frequency] * 1e-6}]]
+    puts [format "duty_code%d_pct = %.3f" $code [dict get $figures($code) duty]]
 }

@@ -93,10 +93,14 @@ proc expected_figures {t_en start periods duty settled_index} {
     set first $t
     set used [lrange $periods $settled_index end]
     set span [tcl::mathop::+ {*}$used]
+    set final [expr {[tcl::mathop::+ {*}[lrange $periods end-3 end]] / 4.0}]
+    set shortest [tcl::mathfunc::min {*}$periods]
     return [list \
         freq_mhz [expr {[llength $used] / $span * 1e-6}] \
         duty_pct [expr {100.0 * $duty}] \
-        t_start_us [expr {($first - $t_en) * 1e6}]]
+        t_start_us [expr {($first - $t_en) * 1e6}] \
+        period_min_pct [expr {100.0 * ($shortest / $final - 1)}] \
+        pulse_min_pct [expr {100.0 * min($duty, 1 - $duty) * $shortest / $final}]]
 }
 
 proc write_table {path names columns} {
@@ -184,9 +188,15 @@ make_oscillator slow_start [dict create \
     periods [concat {200e-9 160e-9 126e-9 140e-9 127.5e-9 125.5e-9 124.6e-9} [repeat_period 125e-9 10]] \
     settled_index 5]
 
-# coarse: 2.7 ns samples with no breakpoints on 2 ns edges
+# Coarse: 2.7 ns samples with no breakpoints on 2 ns edges. Interpolation
+# puts up to 0.7 ns on a single period or pulse, against 0.01 ns on the means,
+# so the per-edge figures get a wider tolerance here.
+set expect [expected_figures 0.1e-6 0.2e-6 [repeat_period 125e-9 16] 0.45 0]
+lappend expect t_bias_us 0.0 \
+    tolerance {period_min_pct {absolute 0.7} pulse_min_pct {absolute 0.7}}
 make_oscillator coarse_sampling [dict create \
-    periods [repeat_period 125e-9 16] duty 0.45 rise_time 2e-9 fall_time 2e-9 step 2.7e-9 breakpoints 0]
+    periods [repeat_period 125e-9 16] duty 0.45 rise_time 2e-9 fall_time 2e-9 step 2.7e-9 breakpoints 0 \
+    expect $expect]
 
 # fine: 0.1 ns samples on 0.2 ns edges
 make_oscillator fine_sampling [dict create t_en 0.05e-6 start 0.1e-6 \
@@ -217,6 +227,70 @@ set expect [expected_figures $t_en 0.2e-6 [repeat_period 125e-9 16] 0.5 0]
 lappend expect t_bias_us 1.4
 make_oscillator bias_overshoot_negative [dict create \
     periods [repeat_period 125e-9 16] bias $bias_points expect $expect]
+
+# Two enable windows, each a list of {period high} pairs from its first rise.
+# The clock is low at each disable, as outbuf holds it. The bias falls away
+# while disabled and comes back 0.3 us after the second enable, which must not
+# count against the first enable's settling.
+proc make_restart {name windows} {
+    global case_dir vdd arguments
+    set enable [list 0.0 0.0]
+    set edges {}
+    foreach window $windows {
+        lassign $window t_en start pairs t_off
+        lappend enable {*}[ramp_points 0.0 $vdd $t_en 2e-9]
+        if {$t_off ne ""} {
+            lappend enable {*}[ramp_points $vdd 0.0 $t_off 2e-9]
+        }
+        set t $start
+        foreach pair $pairs {
+            lassign $pair period high
+            lappend edges $t rise [expr {$t + $high}] fall
+            set t [expr {$t + $period}]
+        }
+        lappend edges $t rise [expr {$t + 0.5 * [lindex $pairs end 0]}] fall
+        set stop [expr {$t + [lindex $pairs end 0]}]
+    }
+    set clock [clock_points $edges 1e-9 1e-9 $vdd]
+    set bias [list 0.0 0.9]
+    foreach window [lrange $windows 0 end-1] next [lrange $windows 1 end] {
+        lappend bias [lindex $window 3] 0.9 [expr {[lindex $window 3] + 10e-9}] 0.0 \
+            [lindex $next 0] 0.0 [expr {[lindex $next 0] + 0.3e-6}] 0.9
+    }
+    set times [sample_times $stop 1e-9 [concat [breakpoints_of $clock] [breakpoints_of $enable]]]
+    write_table [file join $case_dir $name.txt] {time v(en) v(clkout) v(bias)} \
+        [list $times [evaluate $enable $times] [evaluate $clock $times] [evaluate $bias $times]]
+}
+
+proc settled_pairs {count} {
+    return [lrepeat $count {125e-9 62.5e-9}]
+}
+
+# The short period (118 ns) and the narrow pulse (30 ns high) come after the
+# second enable, and the restart is the rise after the short period.
+make_restart restart_short_second [list \
+    [list 0.1e-6 0.2e-6 [settled_pairs 16] 2.3e-6] \
+    [list 2.8e-6 3.0e-6 [concat {{118e-9 30e-9}} [settled_pairs 6]] {}]]
+write_expect [file join $case_dir restart_short_second.expect] [list args $arguments \
+    freq_mhz 8.0 duty_pct 50.0 t_start_us 0.1 t_bias_us 0.0 \
+    period_min_pct [expr {100.0 * (118.0 / 125.0 - 1)}] pulse_min_pct 24.0 \
+    t_restart_us [expr {(3.0e-6 + 118e-9 - 2.8e-6) * 1e6}]]
+
+# The worst period (119 ns) and pulse (39 ns low) come after the first enable,
+# and the second enable's 122 ns and 45 ns high are milder.
+make_restart restart_short_first [list \
+    [list 0.1e-6 0.2e-6 [concat {{119e-9 80e-9} {150e-9 75e-9}} [settled_pairs 14]] 2.3e-6] \
+    [list 2.8e-6 3.0e-6 [concat {{122e-9 45e-9}} [settled_pairs 5]] {}]]
+write_expect [file join $case_dir restart_short_first.expect] [list args $arguments \
+    freq_mhz 8.0 duty_pct 50.0 t_start_us [expr {(0.2e-6 + 119e-9 + 150e-9 - 0.1e-6) * 1e6}] \
+    t_bias_us 0.0 period_min_pct [expr {100.0 * (119.0 / 125.0 - 1)}] \
+    pulse_min_pct [expr {100.0 * 39.0 / 125.0}] \
+    t_restart_us [expr {(3.0e-6 + 122e-9 - 2.8e-6) * 1e6}]]
+
+# three whole periods after the second enable
+make_restart fail_restart_too_few [list \
+    [list 0.1e-6 0.2e-6 [settled_pairs 16] 2.3e-6] \
+    [list 2.8e-6 3.0e-6 [settled_pairs 3] {}]]
 
 # failing inputs, edited copies of a short table
 make_oscillator square_8mhz_short [dict create periods [repeat_period 125e-9 10] step 2e-9]
@@ -285,6 +359,8 @@ make_failure fail_missing_file "no such file"
 write_expect [file join $case_dir fail_missing_option.expect] [list \
     file square_8mhz_duty40.txt args {-clock v(clkout) -enable v(en)} error "missing option -vdd"]
 
+make_failure fail_restart_too_few "too few periods after enable 2"
+
 make_oscillator fail_no_enable [dict create periods [repeat_period 125e-9 12] t_en 9e-6 expect {}]
 make_failure fail_no_enable "no enable edge"
 
@@ -321,13 +397,13 @@ foreach old [glob -nocomplain -directory $case_dir -type d *] {
     file delete -force $old
 }
 
-# unequal frequencies, so a swapped file is caught
+# unequal frequencies and duty cycles, so a swapped file is caught
 file mkdir [file join $case_dir range_pair]
-make_clock_table [file join $case_dir range_pair code0.txt] 1.8 [repeat_period 250e-9 10] 0.5
-make_clock_table [file join $case_dir range_pair code63.txt] 1.8 [repeat_period 80e-9 16] 0.5
+make_clock_table [file join $case_dir range_pair code0.txt] 1.8 [repeat_period 250e-9 10] 0.44
+make_clock_table [file join $case_dir range_pair code63.txt] 1.8 [repeat_period 80e-9 16] 0.56
 write_expect [file join $case_dir range_pair.expect] [list \
     script range_post.tcl directory range_pair args {-vdd 1.8} \
-    f_code0_mhz 4.0 f_code63_mhz 12.5]
+    f_code0_mhz 4.0 f_code63_mhz 12.5 duty_code0_pct 44.0 duty_code63_pct 56.0]
 
 file mkdir [file join $case_dir range_missing]
 make_clock_table [file join $case_dir range_missing code0.txt] 1.8 [repeat_period 250e-9 10] 0.5

@@ -10,8 +10,13 @@ set tolerance {
     duty_pct   {absolute 0.2}
     t_start_us {absolute 0.002}
     t_bias_us  {absolute 0.002}
+    t_restart_us   {absolute 0.002}
+    period_min_pct {absolute 0.05}
+    pulse_min_pct  {absolute 0.2}
     f_code0_mhz   {relative 0.001}
     f_code63_mhz  {relative 0.001}
+    duty_code0_pct  {absolute 0.2}
+    duty_code63_pct {absolute 0.2}
     f_vdd_low_mhz  {relative 0.001}
     f_vdd_high_mhz {relative 0.001}
     dfreq_pct     {absolute 0.01}
@@ -98,7 +103,7 @@ proc check_case {name} {
     }
     set figures [figures_of $output]
     set wanted [lsort [lmap key [dict keys $expect] {
-        expr {$key in {args script directory file} ? [continue] : $key}
+        expr {$key in {args script directory file tolerance} ? [continue] : $key}
     }]]
     if {[lsort [dict keys $figures]] ne $wanted} {
         return "printed [lsort [dict keys $figures]], expected $wanted"
@@ -107,7 +112,11 @@ proc check_case {name} {
     foreach key $wanted {
         set value [dict get $figures $key]
         set target [dict get $expect $key]
-        lassign [dict get $tolerance $key] kind limit
+        set rule [dict get $tolerance $key]
+        if {[dict exists $expect tolerance $key]} {
+            set rule [dict get $expect tolerance $key]
+        }
+        lassign $rule kind limit
         set bound [expr {$kind eq "relative" ? $limit * abs($target) : $limit}]
         if {![string is double -strict $value] || abs($value - $target) > $bound} {
             lappend problems "$key $value, expected $target +- [format %g $bound]"

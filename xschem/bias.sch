@@ -10,6 +10,7 @@ C {devices/opin.sym} -600 -360 0 0 {name=p3 lab=IB_OTA}
 C {devices/opin.sym} -600 -340 0 0 {name=p4 lab=IB_CMP}
 C {devices/opin.sym} -600 -320 0 0 {name=p5 lab=IB_LDO}
 C {devices/opin.sym} -600 -300 0 0 {name=p6 lab=IB_PTAT}
+C {devices/opin.sym} -600 -290 0 0 {name=p9 lab=IB_START}
 C {devices/iopin.sym} -600 -280 0 0 {name=p7 lab=VDD}
 C {devices/iopin.sym} -600 -260 0 0 {name=p8 lab=VSS}
 T {self-cascode mirror, long bottom device in triode} -200 -520 0 0 0.2 0.2 {}
@@ -129,3 +130,24 @@ C {devices/capa.sym} -450 -300 0 0 {name=Cwire5 m=1 value=5f footprint=1206 devi
 C {devices/lab_pin.sym} -450 -330 0 1 {name=l81 lab=IBIAS}
 C {devices/lab_pin.sym} -450 -270 0 1 {name=l82 lab=VSS}
 T {estimated wire load} -410 -320 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/nfet_01v8.sym} 1100 -300 0 0 {name=MT5 L=0.5 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1120 -330 0 1 {name=l83 lab=IB_START}
+C {devices/lab_pin.sym} 1080 -300 0 0 {name=l84 lab=IBIAS}
+C {devices/lab_pin.sym} 1120 -270 0 1 {name=l85 lab=NB5}
+C {devices/lab_pin.sym} 1120 -300 0 1 {name=l86 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1100 -150 0 0 {name=MB5 L=3 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1120 -180 0 1 {name=l87 lab=NB5}
+C {devices/lab_pin.sym} 1080 -150 0 0 {name=l88 lab=IBIAS}
+C {devices/lab_pin.sym} 1120 -120 0 1 {name=l89 lab=NS5}
+C {devices/lab_pin.sym} 1120 -150 0 1 {name=l90 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1100 0 0 0 {name=ME5 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1120 -30 0 1 {name=l91 lab=NS5}
+C {devices/lab_pin.sym} 1080 0 0 0 {name=l92 lab=EN}
+C {devices/lab_pin.sym} 1120 30 0 1 {name=l93 lab=VSS}
+C {devices/lab_pin.sym} 1120 0 0 1 {name=l94 lab=VSS}
+T {start timer leg, 1:1} 1100 -380 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1300 -300 0 0 {name=Cwire6 m=1 value=10f}
+C {devices/lab_pin.sym} 1300 -330 0 1 {name=l95 lab=IB_START}
+C {devices/lab_pin.sym} 1300 -270 0 1 {name=l96 lab=VSS}
+T {estimated wire load} 1340 -310 0 0 0.2 0.2 {}

@@ -81,3 +81,28 @@ At ss_cold the operating point of the whole oscillator failed in every homotopy 
 ## Whole oscillator at ss_cold and ss_hot
 
 The osc bench at ss_cold and at ss_hot (`signoff sim signoff/telrix.toml osc`) oscillated at both corners with no change to the cells. At code 32 it runs at 8.38 MHz at ss_cold and 5.90 MHz at ss_hot, against 8.15 MHz at tt. The low figure at ss_hot is the spread that the trim removes, since code 63 reaches 9.29 MHz there (range bench), and the main_typ row judges code 32 at tt alone.
+
+## Clock ran up to twice its rate after enable
+
+After EN rose, CLKOUT at tt and code 32 gave a lone pulse, then periods of 61, 75, 93 and 110 ns before it settled at 122.5 ns, and a second enable after 0.5 us low did the same (osc bench with the string nodes saved). The oscillator starts about 0.55 us after EN, while the regulator is still slewing VTOP up at about 5 V/us. The string current that charges the quad's gate capacitance on VC2 (about 1.4 pF) then adds to I_P in the string above VC2, so VC2 lags VC1 and VC1 - VC2 reached 0.41 V against 0.185 V settled. The integrator also leaves reset at the common mode, halfway between the thresholds, so its first half period is short. The same runs at the other corners gave the last period shorter than the settled one less 3% at 1.0 us (tt), 1.45 us (ss_hot), 0.82 us (ff_cold) and 1.30 us (ss_cold) after EN. outbuf now holds CLKOUT low until a start timer has run out, while Q and QB run on: IB_START/20 charges a 20 um by 20 um MIM to a Schmitt trigger, and a master-slave latch clocked by Q releases the gate only in a low phase of Q, so the first CLKOUT pulse is whole. The first rise now comes 1.8 us after EN at tt and 2.2 us at ss_hot.
+
+## Start latch stuck at ss_cold
+
+The first cut of the release latch never passed the timer's edge at ss_cold. Its keeper inverter (0.42 um by 1 um) held the master node at 0.52 V against a pass gate of 0.5 um, which at -40 C and 1.62 V passes a high level poorly through either device. The keepers are 0.42 um by 4 um and the pass gates 1 um wide now, and the latch releases at every corner (osc development run at ss_cold).
+
+## Single periods scattered with the step following the edges
+
+With `tran 1n 3u 0 5n` and the default reltol of 1e-3, single periods at tt scattered between 105 and 123 ns, and with a 1 ns bound still between 117 and 121 ns, against 122.54 ns from a reference run (gear, reltol 1e-5, 0.05 ns bound). The ramps lose charge from one step to the next at that tolerance. The fixed 0.1 ns bound of the first benches hid this at 30,000 points for 3 us. With reltol 1e-4 and trtol 1 (trapezoidal) single periods agree with the reference within 0.01 ns at 12,400 points, and every whole-oscillator bench now runs with these options from benches/fixture.spice.
+
+## Step settings against the fixed 0.1 ns bound
+
+The whole oscillator at code 32 (osc bench circuit with the start timer and the extracted core, one enable, 4.6 us) was run with the former settings (`tran 0.1n 4.6u`, default tolerances) and with the present ones (`tran 1n 4.6u 0 5n`, reltol 1e-4, trtol 1) through `signoff sim` on a development configuration.
+
+| Corner | Settings | Points | Frequency (MHz) | Duty (%) |
+|---|---|---|---|---|
+| tt | former | 46,645 | 7.9347 | 50.026 |
+| tt | present | 13,648 | 7.9408 | 50.033 |
+| ss_hot | former | 46,323 | 5.7519 | 50.025 |
+| ss_hot | present | 9,014 | 5.7547 | 50.032 |
+
+Frequency moves by 0.077% at tt and 0.049% at ss_hot, and duty by 0.007 points at both. The present settings take 123 s at tt and 77 s at ss_hot against about 220 s each.
