@@ -3,6 +3,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS := mrc_core ota_fd comp sw_ref ref_div ptat dac_ldo dac6 bias outbuf
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIG := signoff/telrix.toml
+CORE_CONFIG := signoff/mrc_core.toml
 
 .PHONY: all netlist typ tcl-test signoff test clean
 
@@ -17,16 +18,18 @@ build/netlist/%.spice: xschem/%.sch
 	  -o $(CURDIR)/build/netlist -N $*.spice $<
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt $*"; rm -f $@; exit 1; }
 
-typ: netlist
+typ: netlist layout-gds
 	signoff sim $(CONFIG) osc --corner tt
 
 tcl-test:
 	tclsh tests/run_tcl_tests.tcl
 
-signoff: netlist
+signoff: netlist layout-gds
+	signoff run $(CORE_CONFIG)
 	signoff run $(CONFIG)
 
-test: netlist
+test: netlist layout-png
+	signoff run $(CORE_CONFIG)
 	signoff run $(CONFIG)
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
@@ -34,3 +37,21 @@ test: netlist
 
 clean:
 	rm -rf build
+
+.PHONY: layout layout-gds layout-png
+LAYOUT_FLAGS ?= -j 2
+
+layout-gds:
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/mrc_core.tcl
+
+layout-png: layout-gds
+	klayout -zz -r layout/mrc_core_png.py -rd gds=build/layout/mrc_core.gds -rd png=doc/mrc_core_layout.png
+
+layout: layout-png netlist
+	signoff run $(CORE_CONFIG) $(LAYOUT_FLAGS)
+
+# corner and mismatch figures of every bench in signoff/corners.toml, outside CI
+.PHONY: corners
+corners: netlist
+	tclsh tcl/corners_report.tcl -config signoff/corners.toml -out build/corners -jobs $$(nproc) -doc doc/corners.md

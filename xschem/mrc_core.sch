@@ -55,26 +55,7 @@ C {devices/lab_pin.sym} 300 280 0 0 {name=l30 lab=OUT2}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 500 250 0 0 {name=C2b model=cap_mim_m3_1 W=27 L=27 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 500 220 0 0 {name=l31 lab=VG2}
 C {devices/lab_pin.sym} 500 280 0 0 {name=l32 lab=OUT2}
-C {devices/capa.sym} -100 450 0 0 {name=Cwire1 value=10f m=1}
-C {devices/lab_pin.sym} -100 420 0 0 {name=l33 lab=VG1}
-C {devices/lab_pin.sym} -100 480 0 0 {name=l34 lab=VSS}
-C {devices/capa.sym} 50 450 0 0 {name=Cwire2 value=10f m=1}
-C {devices/lab_pin.sym} 50 420 0 0 {name=l35 lab=VG2}
-C {devices/lab_pin.sym} 50 480 0 0 {name=l36 lab=VSS}
-C {devices/capa.sym} 200 450 0 0 {name=Cwire3 value=10f m=1}
-C {devices/lab_pin.sym} 200 420 0 0 {name=l37 lab=OUT1}
-C {devices/lab_pin.sym} 200 480 0 0 {name=l38 lab=VSS}
-C {devices/capa.sym} 350 450 0 0 {name=Cwire4 value=10f m=1}
-C {devices/lab_pin.sym} 350 420 0 0 {name=l39 lab=OUT2}
-C {devices/lab_pin.sym} 350 480 0 0 {name=l40 lab=VSS}
-C {devices/capa.sym} 500 450 0 0 {name=Cwire5 value=10f m=1}
-C {devices/lab_pin.sym} 500 420 0 0 {name=l41 lab=IN1}
-C {devices/lab_pin.sym} 500 480 0 0 {name=l42 lab=VSS}
-C {devices/capa.sym} 650 450 0 0 {name=Cwire6 value=10f m=1}
-C {devices/lab_pin.sym} 650 420 0 0 {name=l43 lab=IN2}
-C {devices/lab_pin.sym} 650 480 0 0 {name=l44 lab=VSS}
 T {quad, common centroid M1 M4 on VC1, M2 M3 on VC2} -120 -120 0 0 0.3 0.3 {}
 T {W 7 keeps narrow-width mobility spread off; L 10 sets G near 30 uS at code 32 and keeps the channel RC near 5 ns} -120 -90 0 0 0.2 0.2 {}
 T {dummies, shorted to VSS} -120 60 0 0 0.2 0.2 {}
 T {integrating capacitors, two 27 x 27 um units a side, about 3 pF; top plate on the virtual ground, since the bottom plate carries the larger substrate capacitance} -120 170 0 0 0.2 0.2 {}
-T {estimated wire loads} -120 390 0 0 0.2 0.2 {}
