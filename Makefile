@@ -53,5 +53,5 @@ layout: layout-png netlist
 
 # corner and mismatch figures of every bench in signoff/corners.toml, outside CI
 .PHONY: corners
-corners: netlist
+corners: netlist layout-gds
 	tclsh tcl/corners_report.tcl -config signoff/corners.toml -out build/corners -jobs $$(nproc) -doc doc/corners.md
