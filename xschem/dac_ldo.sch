@@ -56,13 +56,13 @@ C {devices/lab_pin.sym} -230 -280 0 1 {name=l28 lab=SF}
 C {devices/lab_pin.sym} -270 -250 0 0 {name=l29 lab=FB}
 C {devices/lab_pin.sym} -230 -250 0 1 {name=l30 lab=SF}
 T {error amplifier} 100 -460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 -400 0 0 {name=ML1 L=1 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 -400 0 0 {name=ML1 L=2 W=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 120 -370 0 1 {name=l31 lab=LD}
 C {devices/lab_pin.sym} 120 -430 0 1 {name=l32 lab=VDD}
 C {devices/lab_pin.sym} 80 -400 0 0 {name=l33 lab=LD}
 C {devices/lab_pin.sym} 120 -400 0 1 {name=l34 lab=VDD}
-T {weak inversion, keeps the pair out of triode at ss_cold} 160 -420 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 -400 0 0 {name=ML2 L=1 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {long load, its offset stays put across the supply at 125 C} 160 -420 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 -400 0 0 {name=ML2 L=2 W=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 320 -370 0 1 {name=l35 lab=GP}
 C {devices/lab_pin.sym} 320 -430 0 1 {name=l36 lab=VDD}
 C {devices/lab_pin.sym} 280 -400 0 0 {name=l37 lab=LD}
@@ -90,16 +90,16 @@ C {devices/lab_pin.sym} 420 -280 0 1 {name=l51 lab=GP}
 C {devices/lab_pin.sym} 420 -220 0 1 {name=l52 lab=VSS}
 T {estimated wire load} 460 -270 0 0 0.2 0.2 {}
 T {pass device and feedback} 700 -460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 -400 0 0 {name=MP L=0.5 W=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 -400 0 0 {name=MP L=2 W=80 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 720 -370 0 1 {name=l53 lab=VTOP}
 C {devices/lab_pin.sym} 720 -430 0 1 {name=l54 lab=VDD}
 C {devices/lab_pin.sym} 680 -400 0 0 {name=l55 lab=GP}
 C {devices/lab_pin.sym} 720 -400 0 1 {name=l56 lab=VDD}
-T {W/L 40, 12 uA in triode at 70 mV dropout, ss_hot} 760 -420 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 900 -400 0 0 {name=CM model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
+T {W/L 40 at L = 2, so the gate it needs at 125 C does not follow VDD} 760 -420 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 900 -400 0 0 {name=CM model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 900 -430 0 1 {name=l57 lab=VTOP}
 C {devices/lab_pin.sym} 900 -370 0 1 {name=l58 lab=GP}
-T {miller, about 1 pF} 940 -420 0 0 0.2 0.2 {}
+T {miller, about 1.8 pF for the larger pass gate} 940 -420 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 -400 0 0 {name=CO model=cap_mim_m3_1 W=45 L=45 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1100 -430 0 1 {name=l59 lab=VTOP}
 C {devices/lab_pin.sym} 1100 -370 0 1 {name=l60 lab=VSS}

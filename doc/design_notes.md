@@ -106,3 +106,19 @@ The whole oscillator at code 32 (osc bench circuit with the start timer and the 
 | ss_hot | present | 9,014 | 5.7547 | 50.032 |
 
 Frequency moves by 0.077% at tt and 0.049% at ss_hot, and duty by 0.007 points at both. The present settings take 123 s at tt and 77 s at ss_hot against about 220 s each.
+
+## Substrate ring corners failed DRC
+
+The first drawn core had metal1 vias along the whole of each side of the kit's substrate ring, which put the contacts of two sides closer than the mcon spacing at the four corners and left metal1 slivers under 0.14 um (KLayout ct.2 and m1.1, Magic mcon.2 and met1.1, eight of each). The vias now cover 90% of each side, and both decks are clean (`signoff run signoff/mrc_core.toml`).
+
+## MIM units read 4.5% high after extraction
+
+Magic's extraction of the kit counts the metal4 to metal3 overlap inside every cap_mim_m3_1 unit on top of the device itself, 64.3 fF for a lone 27 um unit, which the MIM's own top plate shields in silicon. Each side of the drawn core reads 3.083 pF at tt against 2.949 pF on the schematic, and the oscillator runs 2.4 to 2.8% slower on the extracted core (range bench at tt and ss_hot). The layout is unchanged, since signoff takes only an extraction that holds at least half of Magic's capacitance. The range and capacitance rows keep their margin with the extra load.
+
+## Block benches that read wrong at first
+
+The ota_fd bench with the real string on the quad's gates lost its operating point at ss_cold, so it drives VC1 and VC2 from sources at the code-32 levels, with the span scaled to absolute temperature. The sw_ref bench first read 117 and 128 ohm because it measured across the gate that was off, with the phase of Q taken the wrong way round. The dac_ldo bench left EN at the corner's supply during its supply sweep, which half turned on the enable pull-ups and gave a false VTOP of 1.425 V at 1.98 V, so EN now follows VDD. The ptat bench's meter current rang by 2% under the trapezoidal method while every node stood still, which read as a start-up of 2.9 us, so it runs with gear. A loop of 64 operating points in the dac6 bench cost 116 s of CPU, and one DC sweep of a code level now gives the same values in 20 s.
+
+## Regulator lost VTOP at the hot crossings
+
+The dac_ldo bench at the ten corners of `make corners` gave a line regulation of 38.5 mV/V at ff_hot_low and 71.5 mV/V at fs_hot, where VTOP held within 5 mV of its 1.98 V level only down to 1.737 V and 1.851 V. At 125 C the lvt pass device (W = 20 um, L = 0.5 um) carried its current at a gate drive of 0.14 to 0.2 V, so the amplifier output sat at VDD - 0.1 V, the short channel made the needed gate voltage follow VDD, and the mirror load left saturation. The pass device is W = 80 um, L = 2 um now and the mirror load W = 16 um, L = 2 um, which gives at most 11.2 mV/V and holds VTOP down to 1.608 V at every corner run (tt, ff_cold, ff_hot_low, ss_rc_low, fs_hot, ff_rc_high). The larger pass gate cut the regulator's phase margin to 48.3 degrees at ff_cold with the 22 um Miller capacitor, so that capacitor is 30 um by 30 um now, for 57.5 to 86.8 degrees over the same corners (stb bench).
