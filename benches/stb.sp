@@ -3,30 +3,40 @@ telrix loop gains of the integrator, common-mode, regulator and ptat loops
 .include benches/fixture.spice
 .param code=32 en_initial='vdd' t_disable=1
 
-* Loosen the absolute tolerances for the operating point, which otherwise fails
-* at ss_cold where the DAC drives the quad gates; the loop gains are linear.
-.options abstol=1e-10 vntol=1e-5
-
 * The integrator is rebuilt here from the same two cells with its differential
 * loop broken between the virtual grounds and the OTA inputs, which are gates.
 * The inductors close the loop for the operating point and open it above a few
 * hertz. Through the offsets the OTA holds OUTP at 0.28 V and OUTN at 0.42 V
-* with the virtual grounds at 0.33 V, the state just after a falling edge, so
-* OUTP lies below both thresholds and the comparator has one DC state only.
+* with the virtual grounds at 0.33 V, the state just after a falling edge.
+* The B sources copy the outputs less the offsets and the F sources return
+* their current to the outputs, as a direct hold would. Clamp each copy at
+* VCMO + 0.1 V. Unclamped, the hold had a second state with both outputs near
+* VDD and the input pair cut off, and the operating point at ss_cold found it.
 .subckt integ IN1 IN2 OUTP OUTN VC1 VC2 VCMO Q QB IB EN VDD VSS
 xcore IN1 IN2 vg1 vg2 OUTN OUTP VC1 VC2 VSS mrc_core
 xota inp inn OUTP OUTN VCMO Q QB IB EN VDD VSS ota_fd
 lbreak_p vg1 inp 1e9
 lbreak_n vg2 inn 1e9
-lhold_p OUTN hold_p 1e9
-voffset_p hold_p inp dc 0.09
-lhold_n OUTP hold_n 1e9
-voffset_n inn hold_n dc 0.05
+bhold_p hold_p VSS v = min(v(OUTN) - 0.09, v(VCMO) + 0.1)
+vsense_p hold_p sense_p dc 0
+lhold_p sense_p inp 1e9
+fcopy_p OUTN VSS vsense_p 1
+bhold_n hold_n VSS v = min(v(OUTP) + 0.05, v(VCMO) + 0.1)
+vsense_n hold_n sense_n dc 0
+lhold_n sense_n inn 1e9
+fcopy_n OUTP VSS vsense_n 1
 cinject_p inp drive_p 1
 cinject_n inn drive_n 1
 vinject_p drive_p VSS dc 0 ac 0
 vinject_n drive_n VSS dc 0 ac 0
 .ends integ
+
+* Hold the comparator decision low at DC as well. OUTP lies below both
+* thresholds, so the comparator agrees and the hold carries only leakage. Without
+* it the operating point settled at tt with the comparator, Q and the threshold
+* switches balanced halfway.
+lhold_decision xdut.decision hold_decision 1e9
+vhold_decision hold_decision 0 dc 0
 
 * The other loops close inside one cell, where only shunt elements reach. Their
 * gain comes from Blackman's impedance formula at a node N of the loop,
@@ -50,7 +60,13 @@ ccut_ptat_b xdut.xptat.vb 0 1e-18
 
 .control
 save xdut.xint.vg1 xdut.xint.vg2 xdut.xint.inp xdut.xint.inn xdut.xint.xota.cmsense xdut.vtop xdut.xptat.pg
+save xdut.outp xdut.outn vhold_decision#branch
 op
+
+* held state check
+if abs(v(xdut.outp) - 0.28) gt 0.01 or abs(v(xdut.outn) - 0.42) gt 0.01 or abs(i(vhold_decision)) gt 1e-6
+  echo error: the operating point left the held state
+end
 
 * differential
 alter @v.xdut.xint.vinject_p[acmag] = 0.5
