@@ -74,12 +74,12 @@ C {devices/lab_pin.sym} 460 830 0 1 {name=l41 lab=pb}
 C {devices/lab_pin.sym} 420 800 0 0 {name=l42 lab=INP}
 C {devices/lab_pin.sym} 460 770 0 1 {name=l43 lab=tail1}
 C {devices/lab_pin.sym} 460 800 0 1 {name=l44 lab=VDD}
-C {sky130_fd_pr/res_high_po.sym} 880 800 0 0 {name=RLOAD1A W=0.35 L=28 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 880 800 0 0 {name=RLOAD1A W=0.35 L=21 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 880 770 0 0 {name=l45 lab=pa}
 C {devices/lab_pin.sym} 880 830 0 0 {name=l46 lab=VSS}
 C {devices/lab_pin.sym} 860 800 0 0 {name=l47 lab=VSS}
-T {about 27 kohm, outputs near 0.55 V} 920 755 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1320 800 0 0 {name=RLOAD1B W=0.35 L=28 model=res_high_po spiceprefix=X mult=1}
+T {about 20 kohm, keeps the pair out of triode at fs and 125 C} 920 755 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1320 800 0 0 {name=RLOAD1B W=0.35 L=21 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1320 770 0 0 {name=l48 lab=pb}
 C {devices/lab_pin.sym} 1320 830 0 0 {name=l49 lab=VSS}
 C {devices/lab_pin.sym} 1300 800 0 0 {name=l50 lab=VSS}
@@ -209,7 +209,7 @@ C {devices/lab_pin.sym} 420 2600 0 0 {name=l138 lab=xb}
 C {devices/lab_pin.sym} 460 2570 0 1 {name=l139 lab=norp}
 C {devices/lab_pin.sym} 460 2600 0 1 {name=l140 lab=VDD}
 T {stacked pmos, four times the nmos width} 480 2555 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 880 2600 0 0 {name=MNORN1 L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 880 2600 0 0 {name=MNORN1 L=0.15 W=1.2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 900 2570 0 1 {name=l141 lab=OUT}
 C {devices/lab_pin.sym} 860 2600 0 0 {name=l142 lab=xb}
 C {devices/lab_pin.sym} 900 2630 0 1 {name=l143 lab=VSS}
@@ -244,3 +244,4 @@ C {devices/capa.sym} 2200 3000 0 0 {name=Cwire6 m=1 value=2f footprint=1206 devi
 C {devices/lab_pin.sym} 2200 2970 0 0 {name=l159 lab=xb}
 C {devices/lab_pin.sym} 2200 3030 0 0 {name=l160 lab=VSS}
 T {estimated wire load} 2240 2955 0 0 0.2 0.2 {}
+T {wider pull-down, moves the trip down to where the replica balances} 920 2590 0 0 0.2 0.2 {}

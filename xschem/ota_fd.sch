@@ -232,13 +232,13 @@ C {devices/lab_pin.sym} 420 2600 0 0 {name=l158 lab=Q}
 C {devices/lab_pin.sym} 460 2570 0 1 {name=l159 lab=gate2n}
 C {devices/lab_pin.sym} 460 2600 0 1 {name=l160 lab=VDD}
 T {second stage and miller compensation} 0 2800 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 3000 0 0 {name=MOUTP L=0.5 W=40 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 3000 0 0 {name=MOUTP L=0.5 W=120 nf=24 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 2970 0 1 {name=l161 lab=OUTP}
 C {devices/lab_pin.sym} -20 3000 0 0 {name=l162 lab=gate2p}
 C {devices/lab_pin.sym} 20 3030 0 1 {name=l163 lab=VSS}
 C {devices/lab_pin.sym} 20 3000 0 1 {name=l164 lab=VSS}
-T {wide for gm near 1.7 mS at a 0.6 V gate} 40 2955 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 440 3000 0 0 {name=MOUTN L=0.5 W=40 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {wide, so its gate and the pair drains sit low enough for 60 dB at fs and 125 C} 40 2955 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 440 3000 0 0 {name=MOUTN L=0.5 W=120 nf=24 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 460 2970 0 1 {name=l165 lab=OUTN}
 C {devices/lab_pin.sym} 420 3000 0 0 {name=l166 lab=gate2n}
 C {devices/lab_pin.sym} 460 3030 0 1 {name=l167 lab=VSS}
