@@ -82,3 +82,23 @@ The plan was reviewed before any design work by reading the specification and th
      - ngspice draws mismatch in netlist order, so at one seed the OTA's own bench and the whole oscillator simulate different samples. A difference of 1.4 mV in OTA offset moves f by 2.2% at 1.6% a mV, beyond agree_chosen, and 1 mV of PTAT amplifier offset adds 1.9%.
      - For each seed every device's mismatch is drawn once by instance name, and the same values are applied in the block benches, in the whole oscillator and in the extracted core.
      - trim (agree_chosen, main_trimmed), not built yet
+   * - 15
+     - serious
+     - Typical corner, code 32, EN rising. A lone pulse came 0.11 us after the edge, then periods of 61, 75, 93 and 110 ns before the settled 122.5 ns, and an enable after 0.5 us low gave periods down to 55 ns. VC1 - VC2 ran to twice its settled value while the regulator slewed VTOP up, and the integrator left reset halfway between the thresholds.
+     - outbuf holds CLKOUT low until a start timer (IB_START/20 into a MIM, a Schmitt trigger) has run out, and a latch clocked by Q releases it in a low phase, so the first pulse is whole. Q and QB run on for the switches and the chopper.
+     - osc (startup, startup_period, startup_pulse, restart)
+   * - 16
+     - moderate
+     - Whole-oscillator transients with a 0.1 ns step bound took 40,000 points and 7 to 9 minutes each, and range ended its code-0 run at slow process, 125 C and 1.98 V with 7 settled periods, one short of what its measurement needs.
+     - The step follows the edges (reltol 1e-4, trtol 1, 5 ns bound), which moved frequency by 0.08% and duty by 0.01 points at tt and ss_hot. Each run is sized for the start timer and 8 settled periods at the slowest crossing.
+     - the whole CI run, osc and range at every corner
+   * - 17
+     - moderate
+     - The stb bench's operating point at ss_cold converged only with abstol and vntol loosened, depended on node order, and with reltol at 1e-4 fell back to a transient that ran for more than 14 minutes. Its hold let both OTA outputs sit high with the input pair cut off, and the loop through Q, the thresholds and the chopper has a balanced state of its own.
+     - The hold copies are clamped at VCMO + 0.1 V and return their current to the OTA outputs, and the comparator's decision is held low at DC. The bench voids its run when the held state is missed. The default tolerances serve at every corner, crossing and with the extracted core, with margins unchanged.
+     - stb (stb_dm, stb_cm, stb_ldo, stb_ptat) at every corner, and at the crossings in make corners
+   * - 18
+     - minor
+     - supply_stretch reads about +2.3% from 1.62 V to 1.98 V at code 32 against 2%.
+     - The split by block is in the design notes: the reference switches' drivers and the OTA's current sources take about 0.9 points each, the comparator and outbuf 0.8 together.
+     - supply (supply_stretch, a stretch row that gates nothing)

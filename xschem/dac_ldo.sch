@@ -96,10 +96,10 @@ C {devices/lab_pin.sym} 720 -430 0 1 {name=l54 lab=VDD}
 C {devices/lab_pin.sym} 680 -400 0 0 {name=l55 lab=GP}
 C {devices/lab_pin.sym} 720 -400 0 1 {name=l56 lab=VDD}
 T {W/L 40 at L = 2, so the gate it needs at 125 C does not follow VDD} 760 -420 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 900 -400 0 0 {name=CM model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 900 -400 0 0 {name=CM model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 900 -430 0 1 {name=l57 lab=VTOP}
-C {devices/lab_pin.sym} 900 -370 0 1 {name=l58 lab=GP}
-T {miller, about 1.8 pF for the larger pass gate} 940 -420 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 900 -370 0 1 {name=l58 lab=zero}
+T {miller, about 1 pF, sets the start slew} 940 -420 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 -400 0 0 {name=CO model=cap_mim_m3_1 W=45 L=45 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1100 -430 0 1 {name=l59 lab=VTOP}
 C {devices/lab_pin.sym} 1100 -370 0 1 {name=l60 lab=VSS}
@@ -266,3 +266,9 @@ C {devices/lab_pin.sym} 20 220 0 1 {name=l174 lab=VBN}
 C {devices/lab_pin.sym} 20 280 0 1 {name=l175 lab=VSS}
 C {devices/lab_pin.sym} -20 250 0 0 {name=l176 lab=ENB}
 C {devices/lab_pin.sym} 20 250 0 1 {name=l177 lab=VSS}
+
+C {sky130_fd_pr/res_high_po.sym} 900 -250 0 0 {name=RZ W=1 L=100 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 900 -280 0 1 {name=l178 lab=zero}
+C {devices/lab_pin.sym} 900 -220 0 1 {name=l179 lab=GP}
+C {devices/lab_pin.sym} 880 -250 0 0 {name=l180 lab=VSS}
+T {about 33 kohm nulling resistor, a zero for the large pass gate} 940 -270 0 0 0.2 0.2 {}

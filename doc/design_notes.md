@@ -74,9 +74,9 @@ The first stb bench cut the integrator loop at the OTA outputs, which also cut t
 
 A Miller capacitor on the wrong node turns the differential loop positive, and the phase of T at crossover then read +136 degrees, a margin of 316 degrees that passed. The stb bench folds every margin into -180 to 180 degrees, so that loop reads -44 degrees.
 
-## Operating point of the stb bench at ss_cold
+## Operating point of the stb bench
 
-At ss_cold the operating point of the whole oscillator failed in every homotopy that ngspice offers, and its transient fallback settled into a false state with one OTA output at 1.5 V, where the PMOS input pair is cut off. The bench now loosens abstol to 0.1 nA and vntol to 10 uV for its operating point and holds the integrator through its DC paths at OUTP = 0.28 V and OUTN = 0.42 V, below both thresholds, so the comparator has a single DC state. The clean circuit then converges at all four corners. The operating point remains sensitive to node order at ss_cold: the planted fault with the two Miller capacitors swapped between sides failed it there, while the same capacitors moved ahead of the output chopper converge. A more robust operating point for this bench is still to be found.
+At ss_cold the operating point of the whole oscillator failed in every homotopy that ngspice offers, and its transient fallback settled into a false state with one OTA output at 1.5 V, where the PMOS input pair is cut off. The first repair loosened abstol to 0.1 nA and vntol to 10 uV, which still depended on node order, and with reltol at 1e-4 in the fixture the bench fell back to a transient again at ss_cold that ran for more than 14 minutes. Two states held themselves. The hold made the OTA's input common mode follow its output common mode, so both outputs high with the pair cut off was a solution, and the loop from Q through the thresholds to the chopper has a balanced state with Q near 0.76 V, which gmin stepping found at tt, ss_hot and ff_cold once the first state was gone. Nodesets did not steer the solver away from either. The hold is now a pair of copies of OUTN - 0.09 V and OUTP + 0.05 V, each clamped at VCMO + 0.1 V, with their current returned to the OTA outputs as the direct hold did, and the comparator's decision node is held low at DC through an inductor. The bench prints an error, which voids the run, when OUTP or OUTN lies more than 10 mV from the held state or the decision hold carries more than 1 uA. The operating point now converges by the default gmin stepping at the default tolerances at the four corners, the six crossings and with the extracted core, and every margin agrees with the former deck within 0.001 degrees (stb bench, schematic and extracted core).
 
 ## Whole oscillator at ss_cold and ss_hot
 
@@ -121,4 +121,24 @@ The ota_fd bench with the real string on the quad's gates lost its operating poi
 
 ## Regulator lost VTOP at the hot crossings
 
-The dac_ldo bench at the ten corners of `make corners` gave a line regulation of 38.5 mV/V at ff_hot_low and 71.5 mV/V at fs_hot, where VTOP held within 5 mV of its 1.98 V level only down to 1.737 V and 1.851 V. At 125 C the lvt pass device (W = 20 um, L = 0.5 um) carried its current at a gate drive of 0.14 to 0.2 V, so the amplifier output sat at VDD - 0.1 V, the short channel made the needed gate voltage follow VDD, and the mirror load left saturation. The pass device is W = 80 um, L = 2 um now and the mirror load W = 16 um, L = 2 um, which gives at most 11.2 mV/V and holds VTOP down to 1.608 V at every corner run (tt, ff_cold, ff_hot_low, ss_rc_low, fs_hot, ff_rc_high). The larger pass gate cut the regulator's phase margin to 48.3 degrees at ff_cold with the 22 um Miller capacitor, so that capacitor is 30 um by 30 um now, for 57.5 to 86.8 degrees over the same corners (stb bench).
+The dac_ldo bench at the ten corners of `make corners` gave a line regulation of 38.5 mV/V at ff_hot_low and 71.5 mV/V at fs_hot, where VTOP held within 5 mV of its 1.98 V level only down to 1.737 V and 1.851 V. At 125 C the lvt pass device (W = 20 um, L = 0.5 um) carried its current at a gate drive of 0.14 to 0.2 V, so the amplifier output sat at VDD - 0.1 V, the short channel made the needed gate voltage follow VDD, and the mirror load left saturation. The pass device is W = 80 um, L = 2 um now and the mirror load W = 16 um, L = 2 um, which gives at most 11.2 mV/V and holds VTOP down to 1.608 V at every corner run (tt, ff_cold, ff_hot_low, ss_rc_low, fs_hot, ff_rc_high). The larger pass gate cut the regulator's phase margin to 48.3 degrees at ff_cold with the 22 um Miller capacitor. A 30 um Miller capacitor restored 57.5 to 86.8 degrees, but its slower start left VTOP settling when the start timer ran out, and the first CLKOUT periods after the second enable at ss_hot came 3.2% short (osc bench). The Miller capacitor is 22 um again, with a nulling resistor of W = 1 um and L = 100 um (about 33 kohm) in series, which gives 58 to 60 degrees at tt, ff_cold and ff_rc_high (stb bench), and the start at ss_hot is clean again (osc bench, 10 kohm variant).
+
+## Frequency change with the supply
+
+supply_stretch read +2.29% from 1.62 V to 1.98 V at code 32 and tt (schematic, supply bench settings). Each run below held one block on its own fixed 1.8 V supply, with its EN and code inputs from the same 1.8 V, so the change with that block held splits the total (`tran 1n 3u 0 5n`, reltol 1e-4, trtol 1, measured by tcl/supply_post.tcl).
+
+| Block held at 1.8 V | Change (%) | Share (points) |
+|---|---|---|
+| none | 2.293 | |
+| sw_ref | 1.345 | 0.95 |
+| sw_ref gate drivers only | 1.356 | 0.94 |
+| ota_fd | 1.410 | 0.88 |
+| outbuf | 1.878 | 0.41 |
+| comp | 1.931 | 0.36 |
+| IBIAS source | 2.241 | 0.05 |
+| bias | 2.293 | 0.00 |
+| dac6 | 2.295 | 0.00 |
+| ptat | 2.412 | -0.12 |
+| dac_ldo | 2.515 | -0.22 |
+
+The shares add up to 2.31 points. The sw_ref share comes from the supply of its NOR and inverter drivers, whose rail-to-rail gate swing moves the switches' on-resistance, the charge they inject into IN1 and IN2 and the break-before-make gap together. The OTA's share comes from its tail and output sources, lvt PMOS of L = 1 um whose source-drain voltage follows VDD, so gm1, the bandwidth and the loss e rise with VDD. The comparator and outbuf shares are loop delay, which counts twice in each half period.
