@@ -39,18 +39,18 @@ C {devices/lab_pin.sym} -480 -430 0 1 {name=l16 lab=VDD}
 C {devices/lab_pin.sym} -520 -400 0 0 {name=l17 lab=IB}
 C {devices/lab_pin.sym} -480 -400 0 1 {name=l18 lab=VDD}
 T {1.25 uA each} -440 -420 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} -500 -250 0 0 {name=MF2 L=0.5 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -500 -250 0 0 {name=MF2 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} -480 -220 0 1 {name=l19 lab=VSS}
 C {devices/lab_pin.sym} -480 -280 0 1 {name=l20 lab=SR}
 C {devices/lab_pin.sym} -520 -250 0 0 {name=l21 lab=VREFP}
 C {devices/lab_pin.sym} -480 -250 0 1 {name=l22 lab=SR}
-T {source follower lifts 0.55 V to the nmos pair, gate input only} -440 -270 0 0 0.2 0.2 {}
+T {source follower lifts 0.55 V to the nmos pair, W/L 4 so the tail keeps its headroom at fs and 125 C} -440 -270 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} -250 -400 0 0 {name=MF3 L=2 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} -230 -370 0 1 {name=l23 lab=SF}
 C {devices/lab_pin.sym} -230 -430 0 1 {name=l24 lab=VDD}
 C {devices/lab_pin.sym} -270 -400 0 0 {name=l25 lab=IB}
 C {devices/lab_pin.sym} -230 -400 0 1 {name=l26 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} -250 -250 0 0 {name=MF4 L=0.5 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -250 -250 0 0 {name=MF4 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} -230 -220 0 1 {name=l27 lab=VSS}
 C {devices/lab_pin.sym} -230 -280 0 1 {name=l28 lab=SF}
 C {devices/lab_pin.sym} -270 -250 0 0 {name=l29 lab=FB}

@@ -142,3 +142,7 @@ supply_stretch read +2.29% from 1.62 V to 1.98 V at code 32 and tt (schematic, s
 | dac_ldo | 2.515 | -0.22 |
 
 The shares add up to 2.31 points. The sw_ref share comes from the supply of its NOR and inverter drivers, whose rail-to-rail gate swing moves the switches' on-resistance, the charge they inject into IN1 and IN2 and the break-before-make gap together. The OTA's share comes from its tail and output sources, lvt PMOS of L = 1 um whose source-drain voltage follows VDD, so gm1, the bandwidth and the loss e rise with VDD. The comparator and outbuf shares are loop delay, which counts twice in each half period.
+
+## Regulator starved its pair at fs_hot
+
+With the longer pass device, the osc bench at fs_hot (fast NMOS, slow PMOS, 125 C, 1.62 V) ran its first CLKOUT periods 22.8% short, because VTOP rose at about 1 V/us and settled near 2.8 us, after the start timer. The followers that lift VREFP and the feedback tap to the NMOS pair (W = 8 um, L = 0.5 um) put the pair's gates at 0.61 V there, which left the tail at 34 mV in deep triode, so the pair could not slew the large pass gate with its full tail current. Followers of W = 4 um and L = 1 um lift the gates further, and the first periods at fs_hot, ss_cold and ff_hot_low now lie within 0.3% of the settled period (osc development runs). They cost line regulation at fs_hot, 20.2 mV/V with VTOP held within 5 mV down to 1.644 V only; W = 1 um, L = 2 um gave 29 mV/V and 1.668 V, and W = 2 um, L = 1 um 23.4 mV/V and 1.654 V (dac_ldo bench). That crossing stays listed in signoff/pending.
