@@ -197,24 +197,24 @@ C {devices/lab_pin.sym} 2180 2400 0 0 {name=l130 lab=EN}
 C {devices/lab_pin.sym} 2220 2370 0 1 {name=l131 lab=VDD}
 C {devices/lab_pin.sym} 2220 2400 0 1 {name=l132 lab=VDD}
 T {OUT stays low as EN rises} 2240 2355 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 2600 0 0 {name=MNORP1 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 2600 0 0 {name=MNORP1 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 2630 0 1 {name=l133 lab=norp}
 C {devices/lab_pin.sym} -20 2600 0 0 {name=l134 lab=ENB}
 C {devices/lab_pin.sym} 20 2570 0 1 {name=l135 lab=VDD}
 C {devices/lab_pin.sym} 20 2600 0 1 {name=l136 lab=VDD}
 T {OUT low while EN low} 40 2555 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 440 2600 0 0 {name=MNORP2 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 440 2600 0 0 {name=MNORP2 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 460 2630 0 1 {name=l137 lab=OUT}
 C {devices/lab_pin.sym} 420 2600 0 0 {name=l138 lab=xb}
 C {devices/lab_pin.sym} 460 2570 0 1 {name=l139 lab=norp}
 C {devices/lab_pin.sym} 460 2600 0 1 {name=l140 lab=VDD}
 T {stacked pmos, four times the nmos width} 480 2555 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 880 2600 0 0 {name=MNORN1 L=0.15 W=1.2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 880 2600 0 0 {name=MNORN1 L=0.15 W=2.4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 900 2570 0 1 {name=l141 lab=OUT}
 C {devices/lab_pin.sym} 860 2600 0 0 {name=l142 lab=xb}
 C {devices/lab_pin.sym} 900 2630 0 1 {name=l143 lab=VSS}
 C {devices/lab_pin.sym} 900 2600 0 1 {name=l144 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1320 2600 0 0 {name=MNORN2 L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1320 2600 0 0 {name=MNORN2 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1340 2570 0 1 {name=l145 lab=OUT}
 C {devices/lab_pin.sym} 1300 2600 0 0 {name=l146 lab=ENB}
 C {devices/lab_pin.sym} 1340 2630 0 1 {name=l147 lab=VSS}

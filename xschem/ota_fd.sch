@@ -16,7 +16,7 @@ C {devices/ipin.sym} -400 -140 0 0 {name=p9 lab=EN}
 C {devices/iopin.sym} -400 -120 0 0 {name=p10 lab=VDD}
 C {devices/iopin.sym} -400 -100 0 0 {name=p11 lab=VSS}
 T {bias and enable} 0 0 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 200 0 0 {name=MBIAS L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 200 0 0 {name=MBIAS L=2 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 230 0 1 {name=l1 lab=IB}
 C {devices/lab_pin.sym} -20 200 0 0 {name=l2 lab=IB}
 C {devices/lab_pin.sym} 20 170 0 1 {name=l3 lab=VDD}
@@ -100,28 +100,28 @@ C {devices/lab_pin.sym} 420 1000 0 0 {name=l58 lab=Q}
 C {devices/lab_pin.sym} 460 970 0 1 {name=l59 lab=gateb}
 C {devices/lab_pin.sym} 460 1000 0 1 {name=l60 lab=VDD}
 T {input pair and first-stage loads} 0 1200 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1400 0 0 {name=MTAIL1 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1400 0 0 {name=MTAIL1 L=2 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 1430 0 1 {name=l61 lab=tail}
 C {devices/lab_pin.sym} -20 1400 0 0 {name=l62 lab=IB}
 C {devices/lab_pin.sym} 20 1370 0 1 {name=l63 lab=VDD}
 C {devices/lab_pin.sym} 20 1400 0 1 {name=l64 lab=VDD}
 T {tail 50 uA} 40 1355 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 440 1400 0 0 {name=MTAIL2 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 440 1400 0 0 {name=MTAIL2 L=2 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 460 1430 0 1 {name=l65 lab=tail}
 C {devices/lab_pin.sym} 420 1400 0 0 {name=l66 lab=IB}
 C {devices/lab_pin.sym} 460 1370 0 1 {name=l67 lab=VDD}
 C {devices/lab_pin.sym} 460 1400 0 1 {name=l68 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 880 1400 0 0 {name=MTAIL3 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 880 1400 0 0 {name=MTAIL3 L=2 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 900 1430 0 1 {name=l69 lab=tail}
 C {devices/lab_pin.sym} 860 1400 0 0 {name=l70 lab=IB}
 C {devices/lab_pin.sym} 900 1370 0 1 {name=l71 lab=VDD}
 C {devices/lab_pin.sym} 900 1400 0 1 {name=l72 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1320 1400 0 0 {name=MTAIL4 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1320 1400 0 0 {name=MTAIL4 L=2 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1340 1430 0 1 {name=l73 lab=tail}
 C {devices/lab_pin.sym} 1300 1400 0 0 {name=l74 lab=IB}
 C {devices/lab_pin.sym} 1340 1370 0 1 {name=l75 lab=VDD}
 C {devices/lab_pin.sym} 1340 1400 0 1 {name=l76 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1760 1400 0 0 {name=MTAIL5 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1760 1400 0 0 {name=MTAIL5 L=2 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1780 1430 0 1 {name=l77 lab=tail}
 C {devices/lab_pin.sym} 1740 1400 0 0 {name=l78 lab=IB}
 C {devices/lab_pin.sym} 1780 1370 0 1 {name=l79 lab=VDD}
@@ -259,116 +259,116 @@ T {about 0.35 pF, gm1/Cc near 120 MHz} 1800 2955 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2200 3000 0 0 {name=CCN model=cap_mim_m3_1 W=13 L=13 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2200 2970 0 0 {name=l177 lab=zeron}
 C {devices/lab_pin.sym} 2200 3030 0 0 {name=l178 lab=gate2n}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 3200 0 0 {name=MSRCP1 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 3200 0 0 {name=MSRCP1 L=2 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 3230 0 1 {name=l179 lab=OUTP}
 C {devices/lab_pin.sym} -20 3200 0 0 {name=l180 lab=IB}
 C {devices/lab_pin.sym} 20 3170 0 1 {name=l181 lab=VDD}
 C {devices/lab_pin.sym} 20 3200 0 1 {name=l182 lab=VDD}
 T {output source 100 uA, sets p2 against the integrator load} 40 3155 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 440 3200 0 0 {name=MSRCP2 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 440 3200 0 0 {name=MSRCP2 L=2 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 460 3230 0 1 {name=l183 lab=OUTP}
 C {devices/lab_pin.sym} 420 3200 0 0 {name=l184 lab=IB}
 C {devices/lab_pin.sym} 460 3170 0 1 {name=l185 lab=VDD}
 C {devices/lab_pin.sym} 460 3200 0 1 {name=l186 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 880 3200 0 0 {name=MSRCP3 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 880 3200 0 0 {name=MSRCP3 L=2 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 900 3230 0 1 {name=l187 lab=OUTP}
 C {devices/lab_pin.sym} 860 3200 0 0 {name=l188 lab=IB}
 C {devices/lab_pin.sym} 900 3170 0 1 {name=l189 lab=VDD}
 C {devices/lab_pin.sym} 900 3200 0 1 {name=l190 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1320 3200 0 0 {name=MSRCP4 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1320 3200 0 0 {name=MSRCP4 L=2 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1340 3230 0 1 {name=l191 lab=OUTP}
 C {devices/lab_pin.sym} 1300 3200 0 0 {name=l192 lab=IB}
 C {devices/lab_pin.sym} 1340 3170 0 1 {name=l193 lab=VDD}
 C {devices/lab_pin.sym} 1340 3200 0 1 {name=l194 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1760 3200 0 0 {name=MSRCP5 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1760 3200 0 0 {name=MSRCP5 L=2 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1780 3230 0 1 {name=l195 lab=OUTP}
 C {devices/lab_pin.sym} 1740 3200 0 0 {name=l196 lab=IB}
 C {devices/lab_pin.sym} 1780 3170 0 1 {name=l197 lab=VDD}
 C {devices/lab_pin.sym} 1780 3200 0 1 {name=l198 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2200 3200 0 0 {name=MSRCP6 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2200 3200 0 0 {name=MSRCP6 L=2 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 2220 3230 0 1 {name=l199 lab=OUTP}
 C {devices/lab_pin.sym} 2180 3200 0 0 {name=l200 lab=IB}
 C {devices/lab_pin.sym} 2220 3170 0 1 {name=l201 lab=VDD}
 C {devices/lab_pin.sym} 2220 3200 0 1 {name=l202 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 3400 0 0 {name=MSRCP7 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 3400 0 0 {name=MSRCP7 L=2 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 3430 0 1 {name=l203 lab=OUTP}
 C {devices/lab_pin.sym} -20 3400 0 0 {name=l204 lab=IB}
 C {devices/lab_pin.sym} 20 3370 0 1 {name=l205 lab=VDD}
 C {devices/lab_pin.sym} 20 3400 0 1 {name=l206 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 440 3400 0 0 {name=MSRCP8 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 440 3400 0 0 {name=MSRCP8 L=2 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 460 3430 0 1 {name=l207 lab=OUTP}
 C {devices/lab_pin.sym} 420 3400 0 0 {name=l208 lab=IB}
 C {devices/lab_pin.sym} 460 3370 0 1 {name=l209 lab=VDD}
 C {devices/lab_pin.sym} 460 3400 0 1 {name=l210 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 880 3400 0 0 {name=MSRCP9 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 880 3400 0 0 {name=MSRCP9 L=2 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 900 3430 0 1 {name=l211 lab=OUTP}
 C {devices/lab_pin.sym} 860 3400 0 0 {name=l212 lab=IB}
 C {devices/lab_pin.sym} 900 3370 0 1 {name=l213 lab=VDD}
 C {devices/lab_pin.sym} 900 3400 0 1 {name=l214 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1320 3400 0 0 {name=MSRCP10 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1320 3400 0 0 {name=MSRCP10 L=2 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1340 3430 0 1 {name=l215 lab=OUTP}
 C {devices/lab_pin.sym} 1300 3400 0 0 {name=l216 lab=IB}
 C {devices/lab_pin.sym} 1340 3370 0 1 {name=l217 lab=VDD}
 C {devices/lab_pin.sym} 1340 3400 0 1 {name=l218 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 3600 0 0 {name=MSRCN1 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 3600 0 0 {name=MSRCN1 L=2 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 3630 0 1 {name=l219 lab=OUTN}
 C {devices/lab_pin.sym} -20 3600 0 0 {name=l220 lab=IB}
 C {devices/lab_pin.sym} 20 3570 0 1 {name=l221 lab=VDD}
 C {devices/lab_pin.sym} 20 3600 0 1 {name=l222 lab=VDD}
 T {output source 100 uA, sets p2 against the integrator load} 40 3555 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 440 3600 0 0 {name=MSRCN2 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 440 3600 0 0 {name=MSRCN2 L=2 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 460 3630 0 1 {name=l223 lab=OUTN}
 C {devices/lab_pin.sym} 420 3600 0 0 {name=l224 lab=IB}
 C {devices/lab_pin.sym} 460 3570 0 1 {name=l225 lab=VDD}
 C {devices/lab_pin.sym} 460 3600 0 1 {name=l226 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 880 3600 0 0 {name=MSRCN3 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 880 3600 0 0 {name=MSRCN3 L=2 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 900 3630 0 1 {name=l227 lab=OUTN}
 C {devices/lab_pin.sym} 860 3600 0 0 {name=l228 lab=IB}
 C {devices/lab_pin.sym} 900 3570 0 1 {name=l229 lab=VDD}
 C {devices/lab_pin.sym} 900 3600 0 1 {name=l230 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1320 3600 0 0 {name=MSRCN4 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1320 3600 0 0 {name=MSRCN4 L=2 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1340 3630 0 1 {name=l231 lab=OUTN}
 C {devices/lab_pin.sym} 1300 3600 0 0 {name=l232 lab=IB}
 C {devices/lab_pin.sym} 1340 3570 0 1 {name=l233 lab=VDD}
 C {devices/lab_pin.sym} 1340 3600 0 1 {name=l234 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1760 3600 0 0 {name=MSRCN5 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1760 3600 0 0 {name=MSRCN5 L=2 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1780 3630 0 1 {name=l235 lab=OUTN}
 C {devices/lab_pin.sym} 1740 3600 0 0 {name=l236 lab=IB}
 C {devices/lab_pin.sym} 1780 3570 0 1 {name=l237 lab=VDD}
 C {devices/lab_pin.sym} 1780 3600 0 1 {name=l238 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2200 3600 0 0 {name=MSRCN6 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2200 3600 0 0 {name=MSRCN6 L=2 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 2220 3630 0 1 {name=l239 lab=OUTN}
 C {devices/lab_pin.sym} 2180 3600 0 0 {name=l240 lab=IB}
 C {devices/lab_pin.sym} 2220 3570 0 1 {name=l241 lab=VDD}
 C {devices/lab_pin.sym} 2220 3600 0 1 {name=l242 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 3800 0 0 {name=MSRCN7 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 3800 0 0 {name=MSRCN7 L=2 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 3830 0 1 {name=l243 lab=OUTN}
 C {devices/lab_pin.sym} -20 3800 0 0 {name=l244 lab=IB}
 C {devices/lab_pin.sym} 20 3770 0 1 {name=l245 lab=VDD}
 C {devices/lab_pin.sym} 20 3800 0 1 {name=l246 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 440 3800 0 0 {name=MSRCN8 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 440 3800 0 0 {name=MSRCN8 L=2 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 460 3830 0 1 {name=l247 lab=OUTN}
 C {devices/lab_pin.sym} 420 3800 0 0 {name=l248 lab=IB}
 C {devices/lab_pin.sym} 460 3770 0 1 {name=l249 lab=VDD}
 C {devices/lab_pin.sym} 460 3800 0 1 {name=l250 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 880 3800 0 0 {name=MSRCN9 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 880 3800 0 0 {name=MSRCN9 L=2 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 900 3830 0 1 {name=l251 lab=OUTN}
 C {devices/lab_pin.sym} 860 3800 0 0 {name=l252 lab=IB}
 C {devices/lab_pin.sym} 900 3770 0 1 {name=l253 lab=VDD}
 C {devices/lab_pin.sym} 900 3800 0 1 {name=l254 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1320 3800 0 0 {name=MSRCN10 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1320 3800 0 0 {name=MSRCN10 L=2 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1340 3830 0 1 {name=l255 lab=OUTN}
 C {devices/lab_pin.sym} 1300 3800 0 0 {name=l256 lab=IB}
 C {devices/lab_pin.sym} 1340 3770 0 1 {name=l257 lab=VDD}
 C {devices/lab_pin.sym} 1340 3800 0 1 {name=l258 lab=VDD}
 T {common-mode feedback} 0 4000 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 4200 0 0 {name=MCMTAIL1 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 4200 0 0 {name=MCMTAIL1 L=2 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 4230 0 1 {name=l259 lab=cmtail}
 C {devices/lab_pin.sym} -20 4200 0 0 {name=l260 lab=IB}
 C {devices/lab_pin.sym} 20 4170 0 1 {name=l261 lab=VDD}
 C {devices/lab_pin.sym} 20 4200 0 1 {name=l262 lab=VDD}
 T {cmfb tail 20 uA} 40 4155 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 440 4200 0 0 {name=MCMTAIL2 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 440 4200 0 0 {name=MCMTAIL2 L=2 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 460 4230 0 1 {name=l263 lab=cmtail}
 C {devices/lab_pin.sym} 420 4200 0 0 {name=l264 lab=IB}
 C {devices/lab_pin.sym} 460 4170 0 1 {name=l265 lab=VDD}

@@ -146,3 +146,24 @@ The shares add up to 2.31 points. The sw_ref share comes from the supply of its 
 ## Regulator starved its pair at fs_hot
 
 With the longer pass device, the osc bench at fs_hot (fast NMOS, slow PMOS, 125 C, 1.62 V) ran its first CLKOUT periods 22.8% short, because VTOP rose at about 1 V/us and settled near 2.8 us, after the start timer. The followers that lift VREFP and the feedback tap to the NMOS pair (W = 8 um, L = 0.5 um) put the pair's gates at 0.61 V there, which left the tail at 34 mV in deep triode, so the pair could not slew the large pass gate with its full tail current. Followers of W = 4 um and L = 1 um lift the gates further, and the first periods at fs_hot, ss_cold and ff_hot_low now lie within 0.3% of the settled period (osc development runs). They cost line regulation at fs_hot, 20.2 mV/V with VTOP held within 5 mV down to 1.644 V only; W = 1 um, L = 2 um gave 29 mV/V and 1.668 V, and W = 2 um, L = 1 um 23.4 mV/V and 1.654 V (dac_ldo bench). That crossing stays listed in signoff/pending.
+
+## Supply stretch brought under 2%
+
+The path from a threshold crossing to the reversal of IN1 shortened from 3.58 ns at 1.62 V to 3.13 ns at 1.98 V at tt (a development deck with the inner nodes saved), and most of the change sat in sw_ref, where the NOR's standard-Vt series PMOS of L = 0.5 um set the break-before-make gap at 0.6 to 1 V above its threshold, so the gap followed VDD steeply (0.415 ns at 1.62 V, 0.252 ns at 1.98 V). Each attempt below is the supply bench at tt on development netlists.
+
+| Attempt | Change | Change from 1.62 V to 1.98 V (%) |
+|---|---|---|
+| 0 | none | 2.51 |
+| 1 | ota_fd current sources and IB diode L = 2 um, W = 8 um (from 1 um, 4 um) | 2.28 |
+| 2 | the same at L = 4 um, W = 16 um | 2.18 |
+| 3 | comp current sources at L = 2 um | 2.49 |
+| 4 | comp output NOR at twice its widths | 2.43 |
+| 5 | sw_ref driver inverters at twice their widths | 2.60 |
+| 6 | sw_ref final pull-ups at 20 um | 2.51 |
+| 7 | sw_ref final inverters at twice their widths | 2.50 |
+| 8 | sw_ref series PMOS at L = 0.15 um, with a 20 kohm res_high_po in each turn-on path | 2.20 |
+| 9 | attempt 8 with lvt drivers and 6.7 kohm | 2.02 |
+| 10 | attempts 9, 2 and 4 | 1.69 |
+| 11 | attempts 9, 1 and 4 | 1.71 |
+
+Attempt 11 is built. It puts a quarter of attempt 10's gate capacitance on the OTA's IB node, which the bias has to slew at enable. The sw_ref gap now follows the resistor's RC, and it lies between 0.31 ns (ff_cold) and 0.50 ns (ss_hot) on the sw_ref bench. On development runs the osc, stb and range benches kept every row (tt and ss_cold for osc, the four corners for stb, ss_hot and ff_cold for range). The 0.79% rise of the ramp slope with VDD that remains was not traced to a block.
