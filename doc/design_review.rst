@@ -100,5 +100,5 @@ The plan was reviewed before any design work by reading the specification and th
    * - 18
      - minor
      - supply_stretch reads about +2.3% from 1.62 V to 1.98 V at code 32 against 2%.
-     - The split by block is in the design notes: the reference switches' drivers and the OTA's current sources take about 0.9 points each, the comparator and outbuf 0.8 together.
+     - The reference switches' drivers and the OTA's current sources took about 0.9 points each and the comparator and outbuf 0.8 together (the split is in the design notes). sw_ref's gap is now set by a poly resistor with lvt drivers, the OTA's current sources are L = 2 um and the comparator's NOR is twice as wide, which gives +1.69%.
      - supply (supply_stretch, a stretch row that gates nothing)
