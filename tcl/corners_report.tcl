@@ -100,27 +100,41 @@ foreach row [dict get $config spec] {
 
 # runs
 # Each signoff call gets its own folder; its log and exit status are kept
-# beside it, so a failed call shows in the report instead of stopping it.
-proc run_signoff {name arguments} {
-    global option
+# beside it, so a failed call shows in the report instead of stopping it. The
+# calls run side by side and share the cores, so the mismatch seeds do not wait
+# for the corners.
+proc start_signoff {name arguments jobs} {
+    global option calls
     set folder [file join $option(-out) $name]
     set log [file join $option(-out) $name.log]
     file mkdir $option(-out)
-    set command [list signoff sim $option(-config) {*}$arguments -j $option(-jobs) --out $folder]
+    set command [list signoff sim $option(-config) {*}$arguments -j $jobs --out $folder]
     puts "corners_report: [join $command]"
+    set channel [open |[list {*}$command 2>@1] r]
+    fconfigure $channel -blocking 0
+    dict set calls $name [list $channel [clock seconds] $command [open $log w]]
+    fileevent $channel readable [list finish_signoff $name]
+}
+
+proc finish_signoff {name} {
+    global option calls running
+    lassign [dict get $calls $name] channel start command log
+    puts -nonewline $log [read $channel]
+    if {![eof $channel]} { return }
+    close $log
+    fconfigure $channel -blocking 1
     set status 0
-    set start [clock seconds]
-    if {[catch {exec {*}$command >& $log} message options]} {
+    if {[catch {close $channel} message options]} {
         set status [lindex [dict get $options -errorcode] end]
         if {![string is integer -strict $status]} { set status 1 }
     }
-    set channel [open [file join $option(-out) $name.status] w]
-    puts $channel [list $status [expr {[clock seconds] - $start}] $command]
-    close $channel
+    set file [open [file join $option(-out) $name.status] w]
+    puts $file [list $status [expr {[clock seconds] - $start}] $command]
+    close $file
+    incr running -1
 }
 
 if {!$option(-reuse)} {
-    run_signoff corners [list {*}$benches --corner [join $corners ,] --samples 0]
     # One call for each set of corners with its largest sample count, since a
     # call without --corner would also rerun every plain row at every corner.
     set groups {}
@@ -134,11 +148,22 @@ if {!$option(-reuse)} {
             dict set groups $key $count
         }
     }
+    set calls_count [expr {1 + [dict size $groups]}]
+    set share [expr {max(1, ($option(-jobs) + $calls_count - 1) / $calls_count)}]
+    set calls {}
+    set running $calls_count
+    start_signoff corners [list {*}$benches --corner [join $corners ,] --samples 0] $share
     set number 0
     dict for {key count} $groups {
-        run_signoff mismatch_[incr number] [list {*}$sample_benches --corner $key --samples $count]
+        start_signoff mismatch_[incr number] [list {*}$sample_benches --corner $key --samples $count] $share
+    }
+    while {$running > 0} {
+        vwait running
     }
 }
+
+# mismatch calls, one folder each
+set mismatch_folders [lsort [glob -nocomplain -type d -directory $option(-out) mismatch_*]]
 
 # figures of one run folder
 # A run counts as failed where its log is missing, ngspice reported an error
@@ -287,7 +312,6 @@ foreach bench $benches {
 # mismatch runs
 # signoff names a sample's folder CORNER_sample_N under the bench; the seed is
 # read back from the deck's .option seed line, so the table shows what ran.
-set mismatch_folders [lsort [glob -nocomplain -type d -directory $option(-out) mismatch_*]]
 if {[llength $sample_rows] > 0} {
     lappend lines "## Mismatch"
     lappend lines ""

@@ -69,7 +69,7 @@ Every figure below comes from transistors, with the extracted layout of mrc_core
 | PTAT amplifier loop phase margin (deg) | 73.5 | 73.7 | 74.2 | 71.4 | at least 45 | stb |
 | Frequency change from 1.62 V to 1.98 V at code 32 (%) | 1.69 | | | | -2 to 2, stretch | supply |
 
-The duty cycle at code 32 is printed for information; the specification judges it at the code that the trim chooses. No period jitter is claimed, since the devices are silent in transient simulation. The corners, crossings and mismatch seeds of `make corners` are in doc/corners.md.
+The duty cycle at code 32 is printed for information; the specification judges it at the code that the trim chooses. No period jitter is claimed, since the devices are silent in transient simulation. The corners, crossings and mismatch seeds of `make corners` are in doc/corners.md. There the duty cycle holds 49.88% to 50.15% at codes 0, 32 and 63 over every seed, while the frequency at code 32 spreads with a standard deviation of 7.5% at tt, and code 63 at the fs_hot crossing reaches 8.476 MHz only. Both findings stand in `signoff/pending`.
 
 The drawn core passes DRC in KLayout and Magic, LVS and extraction, and holds each side's integrating capacitance (3.08 pF at tt) within 0.05% of the other at every corner (`signoff run signoff/mrc_core.toml`, SIGNOFF PASS). Magic's extraction counts the metal overlap inside each MIM unit, so each side reads about 4.5% above the schematic.
 
@@ -81,7 +81,7 @@ The drawn core passes DRC in KLayout and Magic, LVS and extraction, and holds ea
 |---|---|
 | `make typ` | netlists the cells, draws the core and runs the whole oscillator at the typical corner, code 32 (`signoff sim signoff/telrix.toml osc --corner tt`) |
 | `make layout` | draws the MRC-C core (`layout/mrc_core.tcl`), renders doc/mrc_core_layout.png and runs `signoff run signoff/mrc_core.toml` |
-| `make corners` | runs every bench of `signoff/corners.toml` at the four corners and six crossings, and the whole oscillator under mismatch (8 seeds at tt, 4 at ss_hot and at ff_cold), and writes doc/corners.md; outside CI, about 40 minutes on 8 cores |
+| `make corners` | runs every bench of `signoff/corners.toml` at the four corners and six crossings, and the whole oscillator under mismatch (8 seeds at tt, 4 at ss_hot and at ff_cold), and writes doc/corners.md; outside CI, 37 minutes on 8 cores |
 | `make test` | netlists the cells, draws the core, runs `signoff run` on `signoff/mrc_core.toml` and `signoff/telrix.toml`, prints `signoff/pending` and runs the Tcl measurement tests; `.ci/run` calls it |
 
 ## Tools

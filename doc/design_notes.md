@@ -167,3 +167,7 @@ The path from a threshold crossing to the reversal of IN1 shortened from 3.58 ns
 | 11 | attempts 9, 1 and 4 | 1.71 |
 
 Attempt 11 is built. It puts a quarter of attempt 10's gate capacitance on the OTA's IB node, which the bias has to slew at enable. The sw_ref gap now follows the resistor's RC, and it lies between 0.31 ns (ff_cold) and 0.50 ns (ss_hot) on the sw_ref bench. On development runs the osc, stb and range benches kept every row (tt and ss_cold for osc, the four corners for stb, ss_hot and ff_cold for range). The 0.79% rise of the ramp slope with VDD that remains was not traced to a block.
+
+## Findings of make corners not yet mended
+
+The run of `make corners` on the final cells (doc/corners.md) met every start-up, stability and duty row at the four corners and six crossings, and every duty row under mismatch (49.88% to 50.15% at codes 0, 32 and 63). Two findings stay open. At fs_hot code 63 reaches 8.476 MHz against 8.5 MHz. Under mismatch the frequency at code 32 spreads with a standard deviation of 7.5% at tt, and at ff_cold seed 3 code 0 runs at 8.92 MHz, so the trim range does not cover that sample. Neither cause has been traced yet, and both stand in signoff/pending.
