@@ -134,14 +134,20 @@ proc measure::settled_start {periods tolerance} {
         error "$count whole periods, 4 are needed for the final period"
     }
     set final [expr {[tcl::mathop::+ {*}[lrange $periods end-3 end]] / 4.0}]
-    set start $count
-    for {set i [expr {$count - 1}]} {$i >= 0} {incr i -1} {
-        if {abs([lindex $periods $i] - $final) > $tolerance * $final} {
+    return [list [measure::first_settled $periods $final $tolerance] $final]
+}
+
+# index of the first period after which every period stays within tolerance
+# (relative) of reference; the count of periods if the last one does not
+proc measure::first_settled {periods reference tolerance} {
+    set start [llength $periods]
+    for {set i [expr {$start - 1}]} {$i >= 0} {incr i -1} {
+        if {abs([lindex $periods $i] - $reference) > $tolerance * $reference} {
             break
         }
         set start $i
     }
-    return [list $start $final]
+    return $start
 }
 
 # frequency and duty over the whole periods between the first and last rise
@@ -285,8 +291,8 @@ proc measure::start_figures {table threshold clock_name enable_name reference} {
     set all_rises [measure::crossings $times $clock $threshold rise]
     set all_falls [measure::crossings $times $clock $threshold fall]
 
-    set period_min {}
-    set pulse_min {}
+    set all_periods {}
+    set all_pulses {}
     set restarts {}
     set number 0
     foreach window $windows {
@@ -297,42 +303,28 @@ proc measure::start_figures {table threshold clock_name enable_name reference} {
         set periods [measure::periods $rises]
         set edges [lsort -real -index 0 [concat \
             [lmap t $rises {list $t rise}] [lmap t $falls {list $t fall}]]]
-        set pulses {}
         foreach this [lrange $edges 0 end-1] next [lrange $edges 1 end] {
             if {[lindex $this 1] ne [lindex $next 1]} {
-                lappend pulses [expr {[lindex $next 0] - [lindex $this 0]}]
+                lappend all_pulses [expr {[lindex $next 0] - [lindex $this 0]}]
             }
         }
-        foreach value $periods {
-            if {$period_min eq "" || $value < $period_min} {
-                set period_min $value
-            }
-        }
-        foreach value $pulses {
-            if {$pulse_min eq "" || $value < $pulse_min} {
-                set pulse_min $value
-            }
-        }
+        lappend all_periods {*}$periods
         if {$number == 1} {
             continue
         }
 
-        set start [llength $periods]
-        for {set i [expr {[llength $periods] - 1}]} {$i >= 0} {incr i -1} {
-            if {abs([lindex $periods $i] - $reference) > $settle_tolerance * $reference} {
-                break
-            }
-            set start $i
-        }
+        set start [measure::first_settled $periods $reference $settle_tolerance]
         set settled [expr {[llength $periods] - $start}]
         if {$settled < $minimum_restart_periods} {
             error "$path: too few periods after enable $number, $clock_name has $settled whole periods within 1% of the settled period, at least $minimum_restart_periods are needed (truncated waveform?)"
         }
         lappend restarts [expr {[lindex $rises $start] - $t_en}]
     }
-    if {$period_min eq "" || $pulse_min eq ""} {
+    if {[llength $all_periods] == 0 || [llength $all_pulses] == 0} {
         error "$path: $clock_name has no whole period or pulse after enable"
     }
+    set period_min [tcl::mathfunc::min {*}$all_periods]
+    set pulse_min [tcl::mathfunc::min {*}$all_pulses]
     return [dict create period_min $period_min pulse_min $pulse_min restarts $restarts]
 }
 
