@@ -1,0 +1,9 @@
+# Case
+
+## Block diagram
+
+```
+  EN --> oscillator --> CLKOUT
+```
+
+## Interface
