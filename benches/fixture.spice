@@ -18,16 +18,21 @@ ibias bias_supply ibias 10u
 rbias_out bias_supply ibias 10meg
 cbias_out ibias 0 1p
 
-* enable edge, a disable at t_disable for 0.5 us, and code
-ven en_source 0 pwl(0 {en_initial} 100n {en_initial} 100.2n {vdd} {t_disable} {vdd}
+* enable edge and a disable at t_disable for 0.5 us
+* venable_hold lies under the edge at 0 V. The model benches raise it to VDD to
+* hold EN high through their dc sweep of the code.
+venable_hold enable_hold 0 0
+ven en_source enable_hold pwl(0 {en_initial} 100n {en_initial} 100.2n {vdd} {t_disable} {vdd}
 + {t_disable+0.2n} {en_initial} {t_disable+500n} {en_initial} {t_disable+500.2n} {vdd})
 ren en_source en 1k
-vcode5 code5 0 {vdd*floor(code/32)}
-vcode4 code4 0 {vdd*(floor(code/16)-2*floor(code/32))}
-vcode3 code3 0 {vdd*(floor(code/8)-2*floor(code/16))}
-vcode2 code2 0 {vdd*(floor(code/4)-2*floor(code/8))}
-vcode1 code1 0 {vdd*(floor(code/2)-2*floor(code/4))}
-vcode0 code0 0 {vdd*(code-2*floor(code/2))}
+* code bits from one level, so that a dc sweep or an alter can step the code
+vcode code_level 0 {code}
+bcode5 code5 0 v = {vdd} * (floor((v(code_level) + 0.5) / 32) - 2 * floor((v(code_level) + 0.5) / 64))
+bcode4 code4 0 v = {vdd} * (floor((v(code_level) + 0.5) / 16) - 2 * floor((v(code_level) + 0.5) / 32))
+bcode3 code3 0 v = {vdd} * (floor((v(code_level) + 0.5) / 8) - 2 * floor((v(code_level) + 0.5) / 16))
+bcode2 code2 0 v = {vdd} * (floor((v(code_level) + 0.5) / 4) - 2 * floor((v(code_level) + 0.5) / 8))
+bcode1 code1 0 v = {vdd} * (floor((v(code_level) + 0.5) / 2) - 2 * floor((v(code_level) + 0.5) / 4))
+bcode0 code0 0 v = {vdd} * (floor(v(code_level) + 0.5) - 2 * floor((v(code_level) + 0.5) / 2))
 
 xdut vdd 0 vrefp vrefn ibias en code5 code4 code3 code2 code1 code0 clkout telrix_osc
 

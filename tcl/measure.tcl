@@ -9,7 +9,12 @@ namespace eval measure {
 # line of names (the scale first), then one line of numbers per time point. A
 # file cut short by a crashed or killed simulator usually ends inside a row, so
 # the last line must end with a newline.
-proc measure::read_table {path} {
+# A transient paused and resumed (stop, alter, resume) writes its pause point
+# twice; -resumed drops the second copy of a row whose time repeats exactly.
+proc measure::read_table {path {option ""}} {
+    if {$option ni {"" -resumed}} {
+        error "read_table: unknown option \"$option\""
+    }
     if {![file exists $path]} {
         error "$path: no such file"
     }
@@ -60,7 +65,11 @@ proc measure::read_table {path} {
             incr index
         }
         set time [lindex $fields 0]
-        if {$previous_time ne "" && $time <= $previous_time} {
+        if {$option eq "-resumed" && $previous_time ne "" && $time == $previous_time} {
+            foreach index [lsearch -all $names *] {
+                lset columns $index [lrange [lindex $columns $index] 0 end-1]
+            }
+        } elseif {$previous_time ne "" && $time <= $previous_time} {
             error "$path: line $line_number: time not increasing ($time after $previous_time)"
         }
         set previous_time $time
