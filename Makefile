@@ -23,6 +23,8 @@ typ: netlist layout-gds
 
 tcl-test:
 	tclsh tests/run_tcl_tests.tcl
+	tclsh tests/datasheet_tests.tcl
+	tclsh tests/model_tests.tcl
 
 signoff: netlist layout-gds
 	signoff run $(CORE_CONFIG)
@@ -34,6 +36,9 @@ test: netlist layout-png
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
 	tclsh tests/run_tcl_tests.tcl
+	tclsh tests/datasheet_tests.tcl
+	tclsh tests/model_tests.tcl
+	tclsh tcl/datasheet.tcl -doc build/datasheet/doc/datasheet.md -images build/datasheet/doc
 
 clean:
 	rm -rf build
@@ -55,3 +60,32 @@ layout: layout-png netlist
 .PHONY: corners
 corners: netlist layout-gds
 	tclsh tcl/corners_report.tcl -config signoff/corners.toml -out build/corners -jobs $$(nproc) -doc doc/corners.md
+
+# trim logic: self-checking Verilator bench and Icarus reset test
+.PHONY: sar
+sar:
+	tclsh tcl/sar_tb.tcl
+
+# the Verilog-A model: compile, fit at every corner from the transistor run,
+# sweep every code and compare with the transistors at code 32
+MODEL_CORNERS := tt,ss_hot,ff_cold,ss_cold
+.PHONY: model cal
+model: netlist layout-gds
+	@mkdir -p build/osdi
+	openvaf model/telrix_osc.va -o build/osdi/telrix_osc.osdi
+	signoff sim $(CONFIG) sweep agree --corner $(MODEL_CORNERS) --samples 0 -j $$(nproc) --out build/model
+
+# calibration: the model search and the transistors at its code, every corner and seed
+cal: netlist layout-gds
+	signoff sim $(CONFIG) trim --corner $(MODEL_CORNERS) --samples 4 -j $$(nproc) --out build/cal
+
+# doc/datasheet.md and its plots from the last signoff run of signoff/telrix.toml
+# (make signoff or make test) and from make corners
+.PHONY: datasheet
+datasheet:
+	tclsh tcl/datasheet.tcl
+
+# trim logic through the stock OpenROAD flow on sky130hd, slow and fast corners
+.PHONY: flow
+flow:
+	tclsh flow/run_flow.tcl

@@ -76,12 +76,12 @@ The plan was reviewed before any design work by reading the specification and th
      - serious
      - Typical corner, clk_ref running, EN low. Reset is released and EN rises 150 us later. With CLKOUT low every window counts 0, so each bit is kept, and the search ends at code 63 with done high, about 12 MHz at tt and near 20 MHz at ff_cold. With EN 30 us after reset, the search ends at code 48 or above with done high.
      - telrix_trim takes EN. The search is held in reset while EN is low and starts its four-period wait once EN and rst_n are both high, and done stays low when any window counts zero.
-     - sar_tb (logic_bench), not built yet
+     - sar_tb (logic_bench): the cases enable_late_25 (EN 150 us after reset), enable_dropped_38 and enable_dropped_late_9 end at the expected code with done high, and dead_oscillator keeps done low
    * - 14
      - serious
      - ngspice draws mismatch in netlist order, so at one seed the OTA's own bench and the whole oscillator simulate different samples. A difference of 1.4 mV in OTA offset moves f by 2.2% at 1.6% a mV, beyond agree_chosen, and 1 mV of PTAT amplifier offset adds 1.9%.
-     - For each seed every device's mismatch is drawn once by instance name, and the same values are applied in the block benches, in the whole oscillator and in the extracted core.
-     - trim (agree_chosen, main_trimmed), not built yet
+     - Every figure that the model's fit needs is measured on the whole oscillator's own instances, in the same ngspice run that then runs the transistors at the chosen code. The run takes the code table by a dc sweep, visits codes 63, 32 and 0 in one transient, pauses while the fit and the search with the model pick the code, and resumes at that code. The bench prints VC1 - VC2 at the chosen code from the fit (dv_chosen_fit_mv) and from the resumed transient (dv_chosen_tran_mv).
+     - trim (agree_chosen, main_trimmed) at every corner and seed; at tt sample 1 the two figures read 176.80 and 177.08 mV, against 184.08 and 184.35 mV at sample 2
    * - 15
      - serious
      - Typical corner, code 32, EN rising. A lone pulse came 0.11 us after the edge, then periods of 61, 75, 93 and 110 ns before the settled 122.5 ns, and an enable after 0.5 us low gave periods down to 55 ns. VC1 - VC2 ran to twice its settled value while the regulator slewed VTOP up, and the integrator left reset halfway between the thresholds.

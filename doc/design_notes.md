@@ -171,3 +171,53 @@ Attempt 11 is built. It puts a quarter of attempt 10's gate capacitance on the O
 ## Findings of make corners not yet mended
 
 The run of `make corners` on the final cells (doc/corners.md) met every start-up, stability and duty row at the four corners and six crossings, and every duty row under mismatch (49.88% to 50.15% at codes 0, 32 and 63). Two findings stay open. At fs_hot code 63 reaches 8.476 MHz against 8.5 MHz. Under mismatch the frequency at code 32 spreads with a standard deviation of 7.5% at tt, and at ff_cold seed 3 code 0 runs at 8.92 MHz, so the trim range does not cover that sample. Neither cause has been traced yet, and both stand in signoff/pending.
+
+## Model returned NaN on its first iteration
+
+The first compiled model failed its operating point with CLKOUT at NaN. Its logic inputs were smoothed with a width of 2% of V(VDD), which is zero on the simulator's first iteration, so every bit divided by zero. The widths are now a fixed 40 mV.
+
+## Dc sweep of the whole oscillator did not converge
+
+The code table is taken by a dc sweep of the whole oscillator with EN held high, so that it comes from the very instances, and the same mismatch draw, that the transient then runs. Gmin and source stepping both failed at the first point and ngspice fell back to a transient operating point that ran for more than three minutes. The loop through the integrator, comparator and switches has no static state that Newton finds. For the sweep alone, 1 ohm resistors tie the decision node to ground and the two integrator outputs to 0.35 V. They are raised to 1e15 ohm before the transient. The sweep of 64 codes then takes about 30 s at tt.
+
+## Pauses of the transient dropped after the dc sweep
+
+The transient pauses at each code step (`stop when time = T`, `alter`, `resume`). Set after the dc sweep, ngspice warns that each pause lies before the sweep's last value and drops its breakpoint, but it keeps the pause, which falls on the first time point past T. Set before the sweep, the pauses print an error at every sweep point. They are set after it.
+
+## ngspice's shell command took the log redirection as its own
+
+The trim bench calls the fit and the model search from the paused transistor run with ngspice's `shell` command. A `> file` on that line was read by ngspice as a redirection of its own output and refused. The search now writes its own log, choose.log, which the bench reads.
+
+## Comparator threshold beyond the divider taps
+
+The model first took the thresholds from the divider taps (0.391 V and 0.308 V at tt) and ran 15% fast. The comparator's threshold node rings beyond the taps after each reversal, to 0.3986 V and 0.3014 V, and is still settling with about 20 ns when the ramp arrives. The fit now reads the threshold where OUTP meets that node.
+
+## VC1 - VC2 higher in the running oscillator than at dc
+
+At tt the running oscillator holds VC1 - VC2 about 3 mV above the value of the dc sweep at the same code (110.2 mV against 107.2 mV at code 0), which is 3% at code 0. With the dc table alone the fit missed the transistor frequency by -1.8% at code 0 and +2.1% at code 63. The lift measured at codes 0, 32 and 63 is now interpolated in code and added to the dc table, which keeps the string's own steps, and the misses fell to -0.5% and +0.4%. The cause of the lift was not traced.
+
+## Quad fit with three collinear parameters
+
+The first fit solved the quad's scale, mobility factor and threshold from the ramp slopes at codes 0, 32 and 63. The three act almost alike on the slope, and the Newton steps drove the threshold to 1.55 V. With the scale matched at code 32 on every trial, no mobility factor and threshold within the device's range met codes 0 and 63 together (the slope per volt of VC1 - VC2 rises 4.2% from code 0 to 32 and 4.8% from 32 to 63 at tt). The threshold is now held at 0.45 V, and the mobility factor and the chopped offset are fitted. The offset acts through the output-port conductance, which is large against the signal conductance at low codes, so it sets the curvature that mobility alone could not. The fitted offset (2.7 mV on tt sample 1) therefore includes what the EKV form leaves out, and the virtual grounds' own offset is printed beside it.
+
+## Comparator fit stopped at its start at ff_cold
+
+At ff_cold the fitted model first missed the transistors by +1.7% at code 0 and +5.3% at code 63, with the comparator's lag still at its starting 3 ns. The model's period moves little and unevenly with the overdrive, so the first derivative taken over a 2% step was noise and no damped step improved the fit. The lag is now first set by secant steps at code 32, the derivatives are taken over 10% steps, and the model runs at reltol 1e-5. The misses at codes 0, 32 and 63 fell to -0.06%, -0.01% and +0.04% at ff_cold, and stay within 0.2% at the other corners.
+
+## Fit stretch at code 63 taken before the start had settled
+
+At ss_hot the first fit stretch, at code 63 from 1.7 us, still carried the overshoot of VC1 - VC2 at enable (415 mV falling to 407 mV), and its periods spread by 1.05%. The lift of VC1 - VC2 over the dc table that it gave was interpolated into codes 33 to 62, and the model then missed the transistors by +0.9% at the chosen code 52 of ss_hot sample 1. The stretches now start 2 us after enable and 0.8 us after each upward step.
+
+## Trim range short of ff_cold sample 3
+
+On the trim bench at ff_cold, sample 3 runs at 8.92 MHz already at code 0, so the search ends there with the model at 8.85 MHz, above the 8.24 MHz that the specification allows. The other 15 samples trim within 7.90 to 8.04 MHz (model) with the transistors within 1.1% of the model. The sample draws a chopped OTA offset of 5.3 mV, read from the virtual grounds, which the chopper turns into a frequency shift of about 16% at code 0, where the quad's output-port conductance is twelve times its signal conductance. It also draws 11% more VC1 - VC2 than the nominal corner (97.3 mV against 87.6 mV at code 0), from the PTAT core and its mirrors. The same seed draws the same offset at every corner (5.3 to 5.4 mV), and so do the others (3.7, 1.4 and -0.9 mV for seeds 1, 2 and 4).
+
+Three attempts were run on a copy of the cells, each with the trim bench at ff_cold (samples 1 to 3) and the osc or stb bench.
+
+| Attempt | Change | ff_cold sample 3 | Other rows |
+|---|---|---|---|
+| 1 | ota_fd first-stage loads at 16 times their area (L = 4 um, W = 8 um from 1 um, 2 um) | offset 2.06 mV, code 0 at 7.21 MHz | code 32 at tt rose to 8.655 MHz, above main_typ's 8.5 MHz; the stb operating point left its held state with the output common mode at 0.48 V; the code-63 fit stretch spread by 9.5% as the start slowed |
+| 2 | the loads at 4 times their area (L = 2 um, W = 4 um) | offset 3.18 mV, code 0 at 8.242 MHz, model 8.28 MHz | code 32 at tt 7.931 MHz |
+| 3 | attempt 2, with the PTAT branch sources, amplifier pair and loads, output mirror and I_P sink at 4 times their area | code 0 at 7.936 MHz, model 8.00 MHz, within the range | stb at tt: common-mode margin 38.6 degrees against 45, PTAT margin 56.0 degrees, and the held state lost with the output common mode at 0.43 V |
+
+Attempt 3 meets the row for the sample, but the larger loads put four times the gate capacitance on the common-mode feedback node, and that loop's margin falls below the specification's 45 degrees. None of the three is built. A fix needs the common-mode loop compensated for the larger loads, and it stands in signoff/pending with the sample's figures.
