@@ -110,17 +110,17 @@ C {devices/lab_pin.sym} 20 1430 0 1 {name=l67 lab=qa}
 C {devices/lab_pin.sym} -20 1400 0 0 {name=l68 lab=pa}
 C {devices/lab_pin.sym} 20 1370 0 1 {name=l69 lab=tail2}
 C {devices/lab_pin.sym} 20 1400 0 1 {name=l70 lab=VDD}
-T {same as the first, gain near 5} 40 1355 0 0 0.2 0.2 {}
+T {same pair, shorter loads keep it out of triode at fs and 125 C} 40 1355 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 440 1400 0 0 {name=MPRE2B L=0.35 W=16 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 460 1430 0 1 {name=l71 lab=qb}
 C {devices/lab_pin.sym} 420 1400 0 0 {name=l72 lab=pb}
 C {devices/lab_pin.sym} 460 1370 0 1 {name=l73 lab=tail2}
 C {devices/lab_pin.sym} 460 1400 0 1 {name=l74 lab=VDD}
-C {sky130_fd_pr/res_high_po.sym} 880 1400 0 0 {name=RLOAD2A W=0.35 L=28 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 880 1400 0 0 {name=RLOAD2A W=0.35 L=24 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 880 1370 0 0 {name=l75 lab=qa}
 C {devices/lab_pin.sym} 880 1430 0 0 {name=l76 lab=VSS}
 C {devices/lab_pin.sym} 860 1400 0 0 {name=l77 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 1320 1400 0 0 {name=RLOAD2B W=0.35 L=28 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1320 1400 0 0 {name=RLOAD2B W=0.35 L=24 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1320 1370 0 0 {name=l78 lab=qb}
 C {devices/lab_pin.sym} 1320 1430 0 0 {name=l79 lab=VSS}
 C {devices/lab_pin.sym} 1300 1400 0 0 {name=l80 lab=VSS}
@@ -145,13 +145,13 @@ C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 2000 0 0 {name=MDECA L=0.35 W=8 nf=2 mult=1
 C {devices/lab_pin.sym} 20 2030 0 1 {name=l93 lab=m}
 C {devices/lab_pin.sym} -20 2000 0 0 {name=l94 lab=qb}
 C {devices/lab_pin.sym} 20 1970 0 1 {name=l95 lab=tail3}
-C {devices/lab_pin.sym} 20 2000 0 1 {name=l96 lab=tail3}
-T {steers fully within 0.1 V, own well for headroom} 40 1955 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 20 2000 0 1 {name=l96 lab=VDD}
+T {steers fully within 0.1 V, well at VDD raises VT at fs and 125 C} 40 1955 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 440 2000 0 0 {name=MDECB L=0.35 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 460 2030 0 1 {name=l97 lab=x}
 C {devices/lab_pin.sym} 420 2000 0 0 {name=l98 lab=qa}
 C {devices/lab_pin.sym} 460 1970 0 1 {name=l99 lab=tail3}
-C {devices/lab_pin.sym} 460 2000 0 1 {name=l100 lab=tail3}
+C {devices/lab_pin.sym} 460 2000 0 1 {name=l100 lab=VDD}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 880 2000 0 0 {name=MMIRA L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 900 1970 0 1 {name=l101 lab=m}
 C {devices/lab_pin.sym} 860 2000 0 0 {name=l102 lab=m}

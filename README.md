@@ -108,11 +108,16 @@ The drawn core passes DRC in KLayout and Magic, LVS and extraction, and holds ea
 | `make typ` | netlists the cells, draws the core and runs the whole oscillator at the typical corner, code 32 (`signoff sim signoff/telrix.toml osc --corner tt`) |
 | `make layout` | draws the MRC-C core (`layout/mrc_core.tcl`), renders doc/mrc_core_layout.png and runs `signoff run signoff/mrc_core.toml` |
 | `make corners` | runs every bench of `signoff/corners.toml` at the four corners and six crossings, and the whole oscillator under mismatch (8 seeds at tt, 4 at ss_hot and at ff_cold), and writes doc/corners.md; outside CI, 37 minutes on 8 cores |
-| `make test` | netlists the cells, draws the core, runs `signoff run` on `signoff/mrc_core.toml` and `signoff/telrix.toml`, prints `signoff/pending` and runs the Tcl measurement tests; `.ci/run` calls it |
+| `make test` | netlists the cells, draws the core, runs `signoff run` on `signoff/mrc_core.toml` and `signoff/telrix.toml`, prints `signoff/pending` and runs the Tcl tests of the measurement, the model fit and the datasheet generator, and writes a datasheet into build/datasheet; `.ci/run` calls it |
+| `make model` | compiles the model with OpenVAF and runs the sweep and agree benches at the four corners into build/model |
+| `make cal` | runs the trim bench at the four corners and four mismatch seeds into build/cal |
+| `make sar` | runs the Verilator bench and the Icarus reset test of telrix_trim |
+| `make flow` | takes telrix_trim through the stock OpenROAD flow on sky130hd (`flow/run_flow.tcl`) |
+| `make datasheet` | writes doc/datasheet.md and its plots from the last `signoff run signoff/telrix.toml` and from doc/corners.md |
 
 ## Tools
 
-The project needs `signoff`, the sign-off command installed on the machine, together with xschem, ngspice, Magic, Netgen, KLayout, Tcl 8.6 and the sky130A kit under `$PDK_ROOT`. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that every failure stands on the pending list, `signoff/pending`, with its reason. `signoff/telrix.limits.toml` is an unchanged copy of the specification's locked limits.
+The project needs `signoff`, the sign-off command installed on the machine, together with xschem, ngspice, Magic, Netgen, KLayout, Tcl 8.6 with tcllib, gnuplot and the sky130A kit under `$PDK_ROOT`. The model needs OpenVAF. The trim logic needs Verilator, which also builds its d_cosim library for ngspice, Icarus Verilog, Yosys with its built-in read_slang, OpenROAD and OpenSTA, and the OpenROAD flow scripts under `$FLOW_HOME` with the sky130hd platform. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that every failure stands on the pending list, `signoff/pending`, with its reason. `signoff/telrix.limits.toml` is an unchanged copy of the specification's locked limits.
 
 The frequency, duty and start-up measurement (`tcl/measure.tcl` with the commands `osc_post.tcl`, `range_post.tcl` and `supply_post.tcl`) is product code, tested by `tclsh tests/run_tcl_tests.tcl` on synthetic waveforms in `tests/cases/`. `tcl/corners_report.tcl` runs `make corners` and writes doc/corners.md.
 

@@ -23,9 +23,9 @@ Every figure below comes from the schematic netlists of the cells, with the extr
 
 | Call | Exit status | Wall time (s) | Log |
 | --- | --- | --- | --- |
-| `signoff sim signoff/corners.toml mrc_core ota_fd comp ref_div ptat dac_ldo dac6 bias sw_ref outbuf osc range stb --corner tt,ss_hot,ff_cold,ss_cold,ff_hot_low,ss_hot_high,ss_rc_low,ff_rc_high,sf_cold,fs_hot --samples 0 -j 3 --out build/corners/corners` | 1 | 2177 | build/corners/corners.log |
-| `signoff sim signoff/corners.toml osc range --corner tt --samples 8 -j 3 --out build/corners/mismatch_1` | 0 | 1779 | build/corners/mismatch_1.log |
-| `signoff sim signoff/corners.toml osc range --corner ss_hot,ff_cold --samples 4 -j 3 --out build/corners/mismatch_2` | 0 | 2191 | build/corners/mismatch_2.log |
+| `signoff sim signoff/corners.toml mrc_core ota_fd comp ref_div ptat dac_ldo dac6 bias sw_ref outbuf osc range stb --corner tt,ss_hot,ff_cold,ss_cold,ff_hot_low,ss_hot_high,ss_rc_low,ff_rc_high,sf_cold,fs_hot --samples 0 -j 3 --out build/corners/corners` | 1 | 2316 | build/corners/corners.log |
+| `signoff sim signoff/corners.toml osc range --corner tt --samples 8 -j 3 --out build/corners/mismatch_1` | 0 | 1984 | build/corners/mismatch_1.log |
+| `signoff sim signoff/corners.toml osc range --corner ss_hot,ff_cold --samples 4 -j 3 --out build/corners/mismatch_2` | 0 | 2308 | build/corners/mismatch_2.log |
 
 ## mrc_core
 
@@ -79,16 +79,16 @@ Deck `benches/cells/comp.sp`, mismatch off, runs `build/corners/corners/spec/com
 
 | Figure | tt | ss_hot | ff_cold | ss_cold | ff_hot_low | ss_hot_high | ss_rc_low | ff_rc_high | sf_cold | fs_hot |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| cross_rise | 5.9799e-08 | 5.9883e-08 | 5.9684e-08 | 5.9788e-08 | 5.9822e-08 | 5.9881e-08 | 5.9851e-08 | 5.9731e-08 | 5.9713e-08 | 5.9879e-08 |
-| out_rise | 6.2152e-08 | 6.2706e-08 | 6.1652e-08 | 6.1996e-08 | 6.2956e-08 | 6.2622e-08 | 6.2708e-08 | 6.1744e-08 | 6.1855e-08 | 6.4037e-08 |
-| cross_fall | 1.2896e-07 | 1.2917e-07 | 1.2852e-07 | 1.2849e-07 | 1.2931e-07 | 1.2917e-07 | 1.2934e-07 | 1.2842e-07 | 1.284e-07 | 1.2915e-07 |
-| out_fall | 1.3118e-07 | 1.3177e-07 | 1.3041e-07 | 1.3064e-07 | 1.328e-07 | 1.3178e-07 | 1.3204e-07 | 1.3043e-07 | 1.3054e-07 | 1.3301e-07 |
-| vth_high_v | 0.39954 | 0.39971 | 0.39931 | 0.39952 | 0.39958 | 0.39970 | 0.39969 | 0.39941 | 0.39937 | 0.39969 |
-| vth_low_v | 0.30214 | 0.30171 | 0.30300 | 0.30308 | 0.30144 | 0.30171 | 0.30138 | 0.30322 | 0.30325 | 0.30177 |
-| delay_rise_ns | 2.3523 | 2.8230 | 1.9678 | 2.2075 | 3.1342 | 2.7410 | 2.8568 | 2.0131 | 2.1415 | 4.1577 |
-| delay_fall_ns | 2.2224 | 2.5967 | 1.8866 | 2.1510 | 3.4873 | 2.6031 | 2.7012 | 2.0139 | 2.1388 | 3.8503 |
-| offset_high_mv | 0.028992 | 0.090027 | 0.0076294 | 0.044250 | -0.050354 | 0.016785 | 0.17242 | 0.010681 | 0.047302 | 0.82550 |
-| offset_low_mv | 0.028992 | 0.10223 | 0.0076294 | 0.044250 | -0.065613 | 0.016785 | 0.17548 | 0.010681 | 0.047302 | 1.5976 |
+| cross_rise | 5.9799e-08 | 5.9883e-08 | 5.9684e-08 | 5.9788e-08 | 5.9849e-08 | 5.9881e-08 | 5.9839e-08 | 5.9731e-08 | 5.9713e-08 | 5.9887e-08 |
+| out_rise | 6.2049e-08 | 6.2618e-08 | 6.153e-08 | 6.1933e-08 | 6.2618e-08 | 6.2498e-08 | 6.2577e-08 | 6.1625e-08 | 6.1801e-08 | 6.3351e-08 |
+| cross_fall | 1.2896e-07 | 1.2918e-07 | 1.2852e-07 | 1.2849e-07 | 1.2931e-07 | 1.2918e-07 | 1.2934e-07 | 1.2842e-07 | 1.284e-07 | 1.2917e-07 |
+| out_fall | 1.3111e-07 | 1.3169e-07 | 1.3033e-07 | 1.3055e-07 | 1.3233e-07 | 1.3169e-07 | 1.3187e-07 | 1.3032e-07 | 1.3045e-07 | 1.3288e-07 |
+| vth_high_v | 0.39954 | 0.39971 | 0.39931 | 0.39952 | 0.39963 | 0.39970 | 0.39966 | 0.39941 | 0.39937 | 0.39969 |
+| vth_low_v | 0.30213 | 0.30171 | 0.30300 | 0.30308 | 0.30144 | 0.30171 | 0.30138 | 0.30322 | 0.30325 | 0.30174 |
+| delay_rise_ns | 2.2492 | 2.7351 | 1.8462 | 2.1450 | 2.7686 | 2.6174 | 2.7383 | 1.8941 | 2.0881 | 3.4642 |
+| delay_fall_ns | 2.1455 | 2.5146 | 1.8027 | 2.0653 | 3.0138 | 2.5152 | 2.5314 | 1.9066 | 2.0507 | 3.7181 |
+| offset_high_mv | 0.028992 | 0.086975 | 0.010681 | 0.044250 | 0.0076294 | 0.019836 | 0.14496 | 0.010681 | 0.047302 | 0.39825 |
+| offset_low_mv | 0.028992 | 0.096130 | 0.010681 | 0.047302 | 0.010681 | 0.019836 | 0.14801 | 0.013733 | 0.047302 | 0.77362 |
 
 ## ref_div
 
@@ -329,25 +329,25 @@ Deck `benches/cells/outbuf.sp`, mismatch off, runs `build/corners/corners/spec/o
 
 | Figure | tt | ss_hot | ff_cold | ss_cold | ff_hot_low | ss_hot_high | ss_rc_low | ff_rc_high | sf_cold | fs_hot |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| in_rise | 1.6638e-07 | 1.6666e-07 | 1.6616e-07 | 1.663e-07 | 1.6674e-07 | 1.6659e-07 | 1.6671e-07 | 1.6615e-07 | 1.6623e-07 | 1.6693e-07 |
-| in_fall | 2.2905e-07 | 2.2924e-07 | 2.2887e-07 | 2.2906e-07 | 2.2916e-07 | 2.2925e-07 | 2.2919e-07 | 2.2895e-07 | 2.2902e-07 | 2.2968e-07 |
-| in_rise_next | 2.9138e-07 | 2.9166e-07 | 2.9116e-07 | 2.913e-07 | 2.9174e-07 | 2.9159e-07 | 2.9171e-07 | 2.9115e-07 | 2.9123e-07 | 2.9193e-07 |
-| q_rise | 1.6661e-07 | 1.67e-07 | 1.6632e-07 | 1.6662e-07 | 1.67e-07 | 1.6684e-07 | 1.6705e-07 | 1.6631e-07 | 1.6651e-07 | 1.6727e-07 |
-| q_fall | 2.2937e-07 | 2.2966e-07 | 2.2911e-07 | 2.2955e-07 | 2.2949e-07 | 2.2956e-07 | 2.2961e-07 | 2.2919e-07 | 2.2947e-07 | 2.3007e-07 |
-| qb_fall | 1.6663e-07 | 1.6702e-07 | 1.6634e-07 | 1.6665e-07 | 1.6703e-07 | 1.6686e-07 | 1.6707e-07 | 1.6632e-07 | 1.6654e-07 | 1.673e-07 |
-| qb_rise | 2.2936e-07 | 2.2964e-07 | 2.2912e-07 | 2.2949e-07 | 2.2949e-07 | 2.2956e-07 | 2.2959e-07 | 2.292e-07 | 2.2942e-07 | 2.3007e-07 |
-| clkout_rise | 1.6674e-07 | 1.6718e-07 | 1.6642e-07 | 1.668e-07 | 1.6714e-07 | 1.6697e-07 | 1.6723e-07 | 1.664e-07 | 1.6667e-07 | 1.6744e-07 |
-| clkout_fall | 2.2952e-07 | 2.2986e-07 | 2.2923e-07 | 2.2975e-07 | 2.2964e-07 | 2.2972e-07 | 2.2981e-07 | 2.293e-07 | 2.2966e-07 | 2.3025e-07 |
-| clkout_rise_next | 2.9174e-07 | 2.9218e-07 | 2.9142e-07 | 2.918e-07 | 2.9214e-07 | 2.9197e-07 | 2.9223e-07 | 2.914e-07 | 2.9167e-07 | 2.9244e-07 |
-| q_delay_rise_ns | 0.22750 | 0.33500 | 0.16080 | 0.31580 | 0.26120 | 0.24120 | 0.33790 | 0.16010 | 0.27160 | 0.34920 |
-| q_delay_fall_ns | 0.31860 | 0.41870 | 0.24060 | 0.48400 | 0.32690 | 0.31550 | 0.41920 | 0.24080 | 0.45220 | 0.39640 |
-| qb_delay_rise_ns | 0.30760 | 0.40130 | 0.24820 | 0.43070 | 0.32350 | 0.31100 | 0.40160 | 0.24800 | 0.40430 | 0.38990 |
-| qb_delay_fall_ns | 0.25130 | 0.36070 | 0.17800 | 0.34840 | 0.28600 | 0.26890 | 0.36390 | 0.17720 | 0.30510 | 0.37610 |
-| clkout_delay_rise_ns | 0.35760 | 0.51800 | 0.25520 | 0.50320 | 0.40200 | 0.37450 | 0.52090 | 0.25490 | 0.43900 | 0.51070 |
-| clkout_delay_fall_ns | 0.46670 | 0.61930 | 0.35430 | 0.69050 | 0.48260 | 0.46800 | 0.61960 | 0.35420 | 0.64190 | 0.56980 |
-| duty_in_pct | 50.138 | 50.061 | 50.170 | 50.208 | 49.936 | 50.124 | 49.986 | 50.242 | 50.225 | 50.202 |
-| duty_clkout_pct | 50.225 | 50.142 | 50.249 | 50.358 | 50.001 | 50.199 | 50.065 | 50.322 | 50.388 | 50.249 |
-| duty_distortion_pct | 0.087280 | 0.081040 | 0.079280 | 0.14984 | 0.064480 | 0.074800 | 0.078960 | 0.079480 | 0.16236 | 0.047240 |
+| in_rise | 1.6634e-07 | 1.6665e-07 | 1.661e-07 | 1.6631e-07 | 1.6661e-07 | 1.6654e-07 | 1.6666e-07 | 1.6613e-07 | 1.6623e-07 | 1.6676e-07 |
+| in_fall | 2.2899e-07 | 2.2922e-07 | 2.288e-07 | 2.2903e-07 | 2.2905e-07 | 2.2921e-07 | 2.2912e-07 | 2.2892e-07 | 2.29e-07 | 2.2932e-07 |
+| in_rise_next | 2.9134e-07 | 2.9165e-07 | 2.911e-07 | 2.9131e-07 | 2.9161e-07 | 2.9154e-07 | 2.9166e-07 | 2.9113e-07 | 2.9123e-07 | 2.9176e-07 |
+| q_rise | 1.6656e-07 | 1.6698e-07 | 1.6626e-07 | 1.6662e-07 | 1.6687e-07 | 1.6678e-07 | 1.67e-07 | 1.6629e-07 | 1.665e-07 | 1.6708e-07 |
+| q_fall | 2.2931e-07 | 2.2963e-07 | 2.2904e-07 | 2.2951e-07 | 2.2937e-07 | 2.2952e-07 | 2.2954e-07 | 2.2916e-07 | 2.2945e-07 | 2.2968e-07 |
+| qb_fall | 1.6659e-07 | 1.6701e-07 | 1.6628e-07 | 1.6665e-07 | 1.6689e-07 | 1.6681e-07 | 1.6703e-07 | 1.663e-07 | 1.6653e-07 | 1.6711e-07 |
+| qb_rise | 2.293e-07 | 2.2962e-07 | 2.2905e-07 | 2.2946e-07 | 2.2937e-07 | 2.2952e-07 | 2.2952e-07 | 2.2917e-07 | 2.294e-07 | 2.2968e-07 |
+| clkout_rise | 1.6669e-07 | 1.6717e-07 | 1.6636e-07 | 1.6681e-07 | 1.6701e-07 | 1.6691e-07 | 1.6718e-07 | 1.6638e-07 | 1.6667e-07 | 1.6724e-07 |
+| clkout_fall | 2.2946e-07 | 2.2983e-07 | 2.2915e-07 | 2.2972e-07 | 2.2953e-07 | 2.2967e-07 | 2.2974e-07 | 2.2927e-07 | 2.2964e-07 | 2.2986e-07 |
+| clkout_rise_next | 2.9169e-07 | 2.9217e-07 | 2.9136e-07 | 2.9181e-07 | 2.9201e-07 | 2.9191e-07 | 2.9218e-07 | 2.9138e-07 | 2.9167e-07 | 2.9224e-07 |
+| q_delay_rise_ns | 0.22770 | 0.33520 | 0.16090 | 0.31630 | 0.25550 | 0.24130 | 0.33780 | 0.16040 | 0.27200 | 0.32130 |
+| q_delay_fall_ns | 0.31860 | 0.41860 | 0.24050 | 0.48440 | 0.32410 | 0.31550 | 0.41880 | 0.24050 | 0.45280 | 0.36760 |
+| qb_delay_rise_ns | 0.30750 | 0.40120 | 0.24800 | 0.43100 | 0.32050 | 0.31110 | 0.40150 | 0.24790 | 0.40480 | 0.36090 |
+| qb_delay_fall_ns | 0.25150 | 0.36120 | 0.17810 | 0.34880 | 0.28030 | 0.26910 | 0.36370 | 0.17750 | 0.30570 | 0.34810 |
+| clkout_delay_rise_ns | 0.35780 | 0.51820 | 0.25540 | 0.50370 | 0.39620 | 0.37490 | 0.52080 | 0.25520 | 0.43970 | 0.48250 |
+| clkout_delay_fall_ns | 0.46660 | 0.61920 | 0.35480 | 0.69080 | 0.47970 | 0.46800 | 0.61950 | 0.35480 | 0.64240 | 0.54100 |
+| duty_in_pct | 50.126 | 50.053 | 50.157 | 50.177 | 49.947 | 50.134 | 49.964 | 50.235 | 50.216 | 50.043 |
+| duty_clkout_pct | 50.213 | 50.134 | 50.237 | 50.326 | 50.014 | 50.208 | 50.042 | 50.314 | 50.379 | 50.090 |
+| duty_distortion_pct | 0.087080 | 0.080840 | 0.079520 | 0.14972 | 0.066800 | 0.074480 | 0.078920 | 0.079640 | 0.16216 | 0.046800 |
 
 ## osc
 
@@ -355,15 +355,15 @@ Deck `benches/osc.sp`, mismatch off, runs `build/corners/corners/spec/osc/CORNER
 
 | Figure | tt | ss_hot | ff_cold | ss_cold | ff_hot_low | ss_hot_high | ss_rc_low | ff_rc_high | sf_cold | fs_hot |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| idd_avg | -0.0005161 | -0.00050836 | -0.00053083 | -0.00048576 | -0.00055005 | -0.000524 | -0.00051985 | -0.00052058 | -0.0004824 | -0.00055526 |
-| idd_ma | 0.51610 | 0.50836 | 0.53083 | 0.48576 | 0.55005 | 0.52400 | 0.51985 | 0.52058 | 0.48240 | 0.55526 |
-| freq_mhz | 7.8958 | 5.7441 | 10.506 | 8.2450 | 6.9629 | 5.8190 | 6.9839 | 8.5881 | 8.5718 | 5.5045 |
-| duty_pct | 50.027 | 50.031 | 50.016 | 50.074 | 50.014 | 50.019 | 50.028 | 50.026 | 50.077 | 50.013 |
-| t_start_us | 1.7867 | 2.1334 | 1.5537 | 2.0517 | 1.4529 | 2.4940 | 1.8039 | 1.9463 | 1.8398 | 1.9904 |
-| period_min_pct | -0.11000 | 0 | -0.0090000 | -0.022000 | 0 | -0.030000 | 0 | -0.028000 | -0.012000 | -0.0010000 |
-| pulse_min_pct | 49.924 | 49.972 | 49.983 | 49.915 | 49.989 | 49.969 | 49.973 | 49.965 | 49.919 | 49.989 |
-| t_restart_us | 1.7818 | 2.1315 | 1.5446 | 2.0025 | 1.4297 | 2.4928 | 1.8015 | 1.9353 | 1.7813 | 2.0666 |
-| t_bias_us | 0.50540 | 0.59430 | 0.44530 | 0.59580 | 0.55000 | 0.56470 | 0.58420 | 0.55530 | 0.71820 | 0.57500 |
+| idd_avg | -0.0005171 | -0.00050849 | -0.00053128 | -0.00048762 | -0.00054799 | -0.00052388 | -0.00051954 | -0.00052142 | -0.00048456 | -0.00055011 |
+| idd_ma | 0.51710 | 0.50849 | 0.53128 | 0.48762 | 0.54799 | 0.52388 | 0.51954 | 0.52142 | 0.48456 | 0.55011 |
+| freq_mhz | 7.9187 | 5.7561 | 10.551 | 8.2653 | 7.0533 | 5.8344 | 7.0183 | 8.6216 | 8.5926 | 5.5623 |
+| duty_pct | 50.028 | 50.031 | 50.016 | 50.074 | 50.014 | 50.020 | 50.029 | 50.027 | 50.077 | 50.013 |
+| t_start_us | 1.7803 | 2.1284 | 1.5473 | 2.0453 | 1.4398 | 2.4871 | 1.7954 | 1.9390 | 1.8338 | 1.9719 |
+| period_min_pct | -0.11300 | 0 | -0.013000 | -0.022000 | 0 | -0.031000 | 0 | -0.032000 | -0.012000 | -0.0010000 |
+| pulse_min_pct | 49.922 | 49.972 | 49.983 | 49.915 | 49.989 | 49.969 | 49.973 | 49.963 | 49.919 | 49.989 |
+| t_restart_us | 1.7754 | 2.1265 | 1.5363 | 1.9945 | 1.4115 | 2.4859 | 1.7930 | 1.9257 | 1.7737 | 2.0435 |
+| t_bias_us | 0.50540 | 0.59430 | 0.44530 | 0.59580 | 0.54990 | 0.56470 | 0.58420 | 0.55530 | 0.71820 | 0.57500 |
 
 ## range
 
@@ -371,10 +371,10 @@ Deck `benches/range.sp`, mismatch off, runs `build/corners/corners/spec/range/CO
 
 | Figure | tt | ss_hot | ff_cold | ss_cold | ff_hot_low | ss_hot_high | ss_rc_low | ff_rc_high | sf_cold | fs_hot |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| f_code0_mhz | 4.8041 | 3.4939 | 6.3905 | 5.0289 | 4.2766 | 3.5270 | 4.2731 | 5.2051 | 5.2249 | 3.4037 |
-| duty_code0_pct | 49.995 | 49.997 | 49.991 | 50.013 | 49.997 | 49.990 | 50.003 | 49.984 | 50.015 | 49.983 |
-| f_code63_mhz | 12.372 | 9.0469 | 16.422 | 12.835 | 10.865 | 9.2101 | 10.911 | 13.485 | 13.367 | 8.4755 |
-| duty_code63_pct | 50.105 | 50.090 | 50.093 | 50.185 | 50.055 | 50.080 | 50.081 | 50.110 | 50.181 | 50.058 |
+| f_code0_mhz | 4.8130 | 3.4989 | 6.4084 | 5.0370 | 4.3140 | 3.5333 | 4.2889 | 5.2186 | 5.2332 | 3.4189 |
+| duty_code0_pct | 49.995 | 49.997 | 49.991 | 50.013 | 49.996 | 49.990 | 50.002 | 49.984 | 50.015 | 49.983 |
+| f_code63_mhz | 12.425 | 9.0740 | 16.525 | 12.880 | 11.063 | 9.2455 | 10.972 | 13.560 | 13.414 | 8.6278 |
+| duty_code63_pct | 50.106 | 50.090 | 50.094 | 50.187 | 50.056 | 50.080 | 50.082 | 50.112 | 50.182 | 50.058 |
 
 ## stb
 
@@ -382,12 +382,12 @@ Deck `benches/stb.sp`, mismatch off, runs `build/corners/corners/spec/stb/CORNER
 
 | Figure | tt | ss_hot | ff_cold | ss_cold | ff_hot_low | ss_hot_high | ss_rc_low | ff_rc_high | sf_cold | fs_hot |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| f_dm_hz | 9.2836e+07 | 7.365e+07 | 1.1539e+08 | 9.684e+07 | 8.3393e+07 | 7.7927e+07 | 8.5156e+07 | 1.0248e+08 | 9.5968e+07 | 6.936e+07 |
-| phase_dm | -114.86 | -117.43 | -113.73 | -106.22 | -127.52 | -114.98 | -130.39 | -101.86 | -102.17 | -117.26 |
-| pm_dm_deg | 65.145 | 62.566 | 66.269 | 73.781 | 52.481 | 65.024 | 49.613 | 78.136 | 77.832 | 62.737 |
-| f_cm_hz | 3.1646e+07 | 2.3705e+07 | 4.0961e+07 | 3.2751e+07 | 2.5622e+07 | 2.5192e+07 | 2.914e+07 | 3.3844e+07 | 3.3123e+07 | 1.6323e+07 |
+| f_dm_hz | 9.2835e+07 | 7.365e+07 | 1.1539e+08 | 9.684e+07 | 8.3392e+07 | 7.7927e+07 | 8.5156e+07 | 1.0248e+08 | 9.5968e+07 | 6.9349e+07 |
+| phase_dm | -114.85 | -117.43 | -113.73 | -106.22 | -127.52 | -114.98 | -130.39 | -101.86 | -102.17 | -117.26 |
+| pm_dm_deg | 65.146 | 62.566 | 66.270 | 73.781 | 52.482 | 65.024 | 49.614 | 78.137 | 77.833 | 62.740 |
+| f_cm_hz | 3.1646e+07 | 2.3705e+07 | 4.0962e+07 | 3.2752e+07 | 2.5622e+07 | 2.5192e+07 | 2.914e+07 | 3.3844e+07 | 3.3123e+07 | 1.6322e+07 |
 | phase_cm | -109.49 | -106.70 | -113.30 | -106.88 | -111.40 | -106.68 | -114.06 | -105.61 | -106.66 | -103.98 |
-| pm_cm_deg | 70.506 | 73.296 | 66.701 | 73.122 | 68.604 | 73.319 | 65.940 | 74.389 | 73.344 | 76.017 |
+| pm_cm_deg | 70.505 | 73.296 | 66.700 | 73.121 | 68.603 | 73.318 | 65.940 | 74.389 | 73.342 | 76.021 |
 | f_ldo_hz | 1.0402e+06 | 3.9699e+05 | 1.4573e+06 | 9.5142e+05 | 4.0369e+05 | 7.5287e+05 | 4.3996e+05 | 1.132e+06 | 9.0469e+05 | 3.1464e+05 |
 | phase_ldo | -120.84 | -99.809 | -122.81 | -113.76 | -95.638 | -118.47 | -97.253 | -122.58 | -111.15 | -93.513 |
 | pm_ldo_deg | 59.158 | 80.191 | 57.186 | 66.242 | 84.362 | 61.534 | 82.747 | 57.424 | 68.848 | 86.487 |
@@ -414,28 +414,28 @@ Runs `build/corners/mismatch_N/spec/osc/RUN`, one row a run, with the mean and s
 
 | Corner | Seed | Run | idd_avg | idd_ma | freq_mhz | duty_pct | t_start_us | period_min_pct | pulse_min_pct | t_restart_us | t_bias_us |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt | 1 | tt_sample_1 | -0.00051102 | 0.51102 | 8.1822 | 50.047 | 1.7125 | -0.13900 | 49.887 | 1.7066 | 0.48950 |
-| tt | 2 | tt_sample_2 | -0.00052163 | 0.52163 | 7.7935 | 50.028 | 1.7779 | -0.13900 | 49.907 | 1.7718 | 0.50500 |
-| tt | 3 | tt_sample_3 | -0.00051591 | 0.51591 | 9.8402 | 50.037 | 1.7607 | -0.068000 | 49.931 | 1.7570 | 0.49820 |
-| tt | 4 | tt_sample_4 | -0.00052639 | 0.52639 | 8.5265 | 50.023 | 1.6271 | -0.087000 | 49.931 | 1.6228 | 0.50410 |
-| tt | 5 | tt_sample_5 | -0.00051798 | 0.51798 | 7.9752 | 49.957 | 1.6473 | -0.10700 | 49.900 | 1.6423 | 0.48900 |
-| tt | 6 | tt_sample_6 | -0.00051695 | 0.51695 | 8.6781 | 50.087 | 1.6641 | -0.090000 | 49.866 | 1.6585 | 0.50820 |
-| tt | 7 | tt_sample_7 | -0.00052831 | 0.52831 | 8.1761 | 49.971 | 1.7636 | -0.10900 | 49.914 | 1.7600 | 0.52230 |
-| tt | 8 | tt_sample_8 | -0.00052184 | 0.52185 | 8.5275 | 49.985 | 1.6685 | -0.11600 | 49.929 | 1.6636 | 0.52130 |
-| tt | mean |  | -0.00052001 | 0.52001 | 8.4624 | 50.017 | 1.7027 | -0.10687 | 49.908 | 1.6978 | 0.50470 |
-| tt | standard deviation |  | 5.6901e-06 | 0.0056901 | 0.63230 | 0.043255 | 0.058880 | 0.024908 | 0.023314 | 0.058975 | 0.012637 |
-| ss_hot | 1 | ss_hot_sample_1 | -0.00050356 | 0.50356 | 5.9425 | 50.049 | 2.0403 | -0.28200 | 49.818 | 2.0376 | 0.57710 |
-| ss_hot | 2 | ss_hot_sample_2 | -0.00051211 | 0.51211 | 5.6853 | 50.033 | 2.2923 | -0.0010000 | 49.968 | 2.2899 | 0.59340 |
-| ss_hot | 3 | ss_hot_sample_3 | -0.00050659 | 0.50659 | 6.9716 | 50.034 | 2.0437 | -0.026000 | 49.955 | 2.0422 | 0.58940 |
-| ss_hot | 4 | ss_hot_sample_4 | -0.0005138 | 0.51380 | 6.1243 | 50.024 | 1.9346 | -0.0040000 | 49.979 | 1.9331 | 0.59810 |
-| ss_hot | mean |  | -0.00050902 | 0.50902 | 6.1809 | 50.035 | 2.0777 | -0.078250 | 49.930 | 2.0757 | 0.58950 |
-| ss_hot | standard deviation |  | 4.764e-06 | 0.0047640 | 0.55702 | 0.010360 | 0.15175 | 0.13629 | 0.075308 | 0.15143 | 0.0089989 |
-| ff_cold | 1 | ff_cold_sample_1 | -0.00052546 | 0.52546 | 10.944 | 50.037 | 1.4049 | -0.12500 | 49.912 | 1.3856 | 0.43040 |
-| ff_cold | 2 | ff_cold_sample_2 | -0.00053856 | 0.53856 | 10.299 | 50.017 | 1.5621 | -0.031000 | 49.976 | 1.5437 | 0.44500 |
-| ff_cold | 3 | ff_cold_sample_3 | -0.00053327 | 0.53327 | 13.411 | 50.017 | 1.4976 | -0.018000 | 49.977 | 1.4784 | 0.43610 |
-| ff_cold | 4 | ff_cold_sample_4 | -0.00054246 | 0.54246 | 11.449 | 50.009 | 1.4234 | -0.11000 | 49.941 | 1.4173 | 0.43970 |
-| ff_cold | mean |  | -0.00053494 | 0.53494 | 11.526 | 50.020 | 1.4720 | -0.071000 | 49.952 | 1.4563 | 0.43780 |
-| ff_cold | standard deviation |  | 7.3575e-06 | 0.0073575 | 1.3422 | 0.011944 | 0.072198 | 0.054302 | 0.031204 | 0.069873 | 0.0061400 |
+| tt | 1 | tt_sample_1 | -0.00051098 | 0.51098 | 8.2064 | 50.047 | 1.7062 | -0.14200 | 49.884 | 1.7003 | 0.48950 |
+| tt | 2 | tt_sample_2 | -0.00052109 | 0.52109 | 7.8154 | 50.028 | 1.7716 | -0.14100 | 49.905 | 1.7655 | 0.50490 |
+| tt | 3 | tt_sample_3 | -0.00051674 | 0.51674 | 9.8740 | 50.038 | 1.7543 | -0.068000 | 49.930 | 1.7506 | 0.49820 |
+| tt | 4 | tt_sample_4 | -0.00052589 | 0.52589 | 8.5534 | 50.024 | 1.6212 | -0.085000 | 49.931 | 1.6169 | 0.50410 |
+| tt | 5 | tt_sample_5 | -0.00051795 | 0.51795 | 7.9986 | 49.958 | 1.6413 | -0.10900 | 49.900 | 1.6363 | 0.48900 |
+| tt | 6 | tt_sample_6 | -0.00051586 | 0.51586 | 8.7078 | 50.087 | 1.6575 | -0.089000 | 49.866 | 1.6519 | 0.50820 |
+| tt | 7 | tt_sample_7 | -0.00052842 | 0.52842 | 8.2011 | 49.971 | 1.7573 | -0.11000 | 49.914 | 1.7537 | 0.52230 |
+| tt | 8 | tt_sample_8 | -0.00052227 | 0.52227 | 8.5534 | 49.985 | 1.6623 | -0.11600 | 49.930 | 1.6574 | 0.52130 |
+| tt | mean |  | -0.0005199 | 0.51990 | 8.4888 | 50.017 | 1.6965 | -0.10750 | 49.907 | 1.6916 | 0.50469 |
+| tt | standard deviation |  | 5.6722e-06 | 0.0056722 | 0.63598 | 0.043147 | 0.058772 | 0.026192 | 0.023737 | 0.058868 | 0.012636 |
+| ss_hot | 1 | ss_hot_sample_1 | -0.00050357 | 0.50357 | 5.9547 | 50.049 | 2.0356 | -0.28500 | 49.816 | 2.0329 | 0.57720 |
+| ss_hot | 2 | ss_hot_sample_2 | -0.00051236 | 0.51236 | 5.6977 | 50.033 | 2.2867 | -0.0010000 | 49.968 | 2.2843 | 0.59340 |
+| ss_hot | 3 | ss_hot_sample_3 | -0.00050674 | 0.50674 | 6.9883 | 50.035 | 2.0388 | -0.027000 | 49.953 | 2.0374 | 0.58940 |
+| ss_hot | 4 | ss_hot_sample_4 | -0.0005139 | 0.51390 | 6.1383 | 50.024 | 1.9300 | -0.0030000 | 49.979 | 1.9285 | 0.59810 |
+| ss_hot | mean |  | -0.00050914 | 0.50914 | 6.1947 | 50.035 | 2.0728 | -0.079000 | 49.929 | 2.0708 | 0.58953 |
+| ss_hot | standard deviation |  | 4.8223e-06 | 0.0048223 | 0.55905 | 0.010340 | 0.15131 | 0.13784 | 0.076083 | 0.15098 | 0.0089530 |
+| ff_cold | 1 | ff_cold_sample_1 | -0.00052531 | 0.52531 | 10.994 | 50.038 | 1.3990 | -0.13400 | 49.907 | 1.3778 | 0.43040 |
+| ff_cold | 2 | ff_cold_sample_2 | -0.00053778 | 0.53778 | 10.340 | 50.018 | 1.5560 | -0.036000 | 49.973 | 1.5356 | 0.44500 |
+| ff_cold | 3 | ff_cold_sample_3 | -0.00053325 | 0.53325 | 13.481 | 50.018 | 1.4912 | -0.022000 | 49.974 | 1.4704 | 0.43600 |
+| ff_cold | 4 | ff_cold_sample_4 | -0.00054303 | 0.54303 | 11.502 | 50.010 | 1.4177 | -0.11400 | 49.937 | 1.4097 | 0.43970 |
+| ff_cold | mean |  | -0.00053484 | 0.53484 | 11.579 | 50.021 | 1.4660 | -0.076500 | 49.948 | 1.4484 | 0.43777 |
+| ff_cold | standard deviation |  | 7.507e-06 | 0.0075070 | 1.3541 | 0.011944 | 0.072011 | 0.055746 | 0.032160 | 0.069690 | 0.0061495 |
 
 ### range
 
@@ -443,28 +443,28 @@ Runs `build/corners/mismatch_N/spec/range/RUN`, one row a run, with the mean and
 
 | Corner | Seed | Run | f_code0_mhz | duty_code0_pct | f_code63_mhz | duty_code63_pct |
 | --- | --- | --- | --- | --- | --- | --- |
-| tt | 1 | tt_sample_1 | 5.2639 | 50.019 | 12.465 | 50.118 |
-| tt | 2 | tt_sample_2 | 4.8468 | 50.005 | 12.113 | 50.096 |
-| tt | 3 | tt_sample_3 | 6.4674 | 49.941 | 14.484 | 50.125 |
-| tt | 4 | tt_sample_4 | 5.1435 | 49.984 | 13.315 | 50.091 |
-| tt | 5 | tt_sample_5 | 4.8013 | 49.876 | 12.565 | 50.062 |
-| tt | 6 | tt_sample_6 | 5.3863 | 50.071 | 13.369 | 50.145 |
-| tt | 7 | tt_sample_7 | 4.9581 | 49.886 | 12.767 | 50.078 |
-| tt | 8 | tt_sample_8 | 5.4011 | 49.912 | 13.033 | 50.082 |
-| tt | mean |  | 5.2836 | 49.962 | 13.014 | 50.100 |
-| tt | standard deviation |  | 0.53119 | 0.069257 | 0.73232 | 0.027573 |
-| ss_hot | 1 | ss_hot_sample_1 | 3.7809 | 50.017 | 9.1516 | 50.105 |
-| ss_hot | 2 | ss_hot_sample_2 | 3.5194 | 50.011 | 8.8998 | 50.084 |
-| ss_hot | 3 | ss_hot_sample_3 | 4.5251 | 49.954 | 10.374 | 50.100 |
-| ss_hot | 4 | ss_hot_sample_4 | 3.6994 | 49.993 | 9.6096 | 50.067 |
-| ss_hot | mean |  | 3.8812 | 49.994 | 9.5088 | 50.089 |
-| ss_hot | standard deviation |  | 0.44296 | 0.028395 | 0.64743 | 0.017185 |
-| ff_cold | 1 | ff_cold_sample_1 | 7.1190 | 50.021 | 16.523 | 50.103 |
-| ff_cold | 2 | ff_cold_sample_2 | 6.4331 | 50.004 | 15.938 | 50.083 |
-| ff_cold | 3 | ff_cold_sample_3 | 8.9187 | 49.916 | 19.565 | 50.116 |
-| ff_cold | 4 | ff_cold_sample_4 | 6.8864 | 49.977 | 17.856 | 50.083 |
-| ff_cold | mean |  | 7.3393 | 49.980 | 17.470 | 50.096 |
-| ff_cold | standard deviation |  | 1.0908 | 0.046047 | 1.6104 | 0.016194 |
+| tt | 1 | tt_sample_1 | 5.2743 | 50.019 | 12.519 | 50.119 |
+| tt | 2 | tt_sample_2 | 4.8556 | 50.005 | 12.163 | 50.097 |
+| tt | 3 | tt_sample_3 | 6.4825 | 49.941 | 14.554 | 50.127 |
+| tt | 4 | tt_sample_4 | 5.1539 | 49.984 | 13.377 | 50.092 |
+| tt | 5 | tt_sample_5 | 4.8104 | 49.876 | 12.619 | 50.062 |
+| tt | 6 | tt_sample_6 | 5.3987 | 50.070 | 13.434 | 50.146 |
+| tt | 7 | tt_sample_7 | 4.9680 | 49.886 | 12.824 | 50.079 |
+| tt | 8 | tt_sample_8 | 5.4118 | 49.912 | 13.090 | 50.083 |
+| tt | mean |  | 5.2944 | 49.962 | 13.072 | 50.101 |
+| tt | standard deviation |  | 0.53315 | 0.069032 | 0.73865 | 0.027903 |
+| ss_hot | 1 | ss_hot_sample_1 | 3.7860 | 50.017 | 9.1786 | 50.106 |
+| ss_hot | 2 | ss_hot_sample_2 | 3.5245 | 50.011 | 8.9271 | 50.084 |
+| ss_hot | 3 | ss_hot_sample_3 | 4.5327 | 49.954 | 10.409 | 50.100 |
+| ss_hot | 4 | ss_hot_sample_4 | 3.7052 | 49.993 | 9.6407 | 50.067 |
+| ss_hot | mean |  | 3.8871 | 49.994 | 9.5388 | 50.089 |
+| ss_hot | standard deviation |  | 0.44407 | 0.028395 | 0.65088 | 0.017500 |
+| ff_cold | 1 | ff_cold_sample_1 | 7.1409 | 50.021 | 16.627 | 50.105 |
+| ff_cold | 2 | ff_cold_sample_2 | 6.4504 | 50.004 | 16.031 | 50.084 |
+| ff_cold | 3 | ff_cold_sample_3 | 8.9509 | 49.916 | 19.703 | 50.118 |
+| ff_cold | 4 | ff_cold_sample_4 | 6.9073 | 49.977 | 17.976 | 50.085 |
+| ff_cold | mean |  | 7.3624 | 49.980 | 17.585 | 50.098 |
+| ff_cold | standard deviation |  | 1.0972 | 0.046047 | 1.6302 | 0.016472 |
 
 ## Rows judged in the corners runs
 
@@ -477,16 +477,16 @@ The table of `build/corners/corners/spec/table.md`, as signoff wrote it.
 | VC1 - VC2 at code 63 over code 0, the f63/f0 that the trim range needs | at least 2.79 | 2.8764 |  | fs_hot | 2.8764 | 2.9062 | met on the schematic |
 | lowest supply with VTOP within 5 mV of its level at 1.98 V | at most 1.62 | 1.6441 | V | fs_hot | 1.5513 | 1.6441 | missed on the schematic |
 | I_P within 1% of its final value after EN | at most 1 | 0.71629 | us | sf_cold | 0.47311 | 0.71629 | met on the schematic |
-| first CLKOUT rise of the settled clock after enable | at most 3 | 2.494 | us | ss_hot_high | 1.4529 | 2.494 | met on the schematic |
-| the same after an enable that follows a 0.5 us disable | at most 3 | 2.4928 | us | ss_hot_high | 1.4297 | 2.4928 | met on the schematic |
-| shortest CLKOUT period after either enable, against the settled period | at least -3 | -0.11 | % | tt | -0.11 | -0 | met on the schematic |
+| first CLKOUT rise of the settled clock after enable | at most 3 | 2.4871 | us | ss_hot_high | 1.4398 | 2.4871 | met on the schematic |
+| the same after an enable that follows a 0.5 us disable | at most 3 | 2.4859 | us | ss_hot_high | 1.4115 | 2.4859 | met on the schematic |
+| shortest CLKOUT period after either enable, against the settled period | at least -3 | -0.113 | % | tt | -0.113 | -0 | met on the schematic |
 | narrowest CLKOUT pulse after either enable, against the settled period | at least 33.3 | 49.915 | % | ss_cold | 49.915 | 49.989 | met on the schematic |
-| integrator loop phase margin | at least 45 | 49.613 | deg | ss_rc_low | 49.613 | 78.136 | met on the schematic |
-| OTA common-mode loop phase margin | at least 45 | 65.94 | deg | ss_rc_low | 65.94 | 76.017 | met on the schematic |
+| integrator loop phase margin | at least 45 | 49.614 | deg | ss_rc_low | 49.614 | 78.137 | met on the schematic |
+| OTA common-mode loop phase margin | at least 45 | 65.94 | deg | ss_rc_low | 65.94 | 76.021 | met on the schematic |
 | regulator loop phase margin | at least 45 | 57.186 | deg | ff_cold | 57.186 | 86.487 | met on the schematic |
 | PTAT amplifier loop phase margin | at least 45 | 71.421 | deg | ss_cold | 71.421 | 76.042 | met on the schematic |
-| frequency at code 0 | at most 7.5 | 6.3905 | MHz | ff_cold | 3.4037 | 6.3905 | met on the schematic |
-| frequency at code 63 | at least 8.5 | 8.4755 | MHz | fs_hot | 8.4755 | 16.422 | missed on the schematic |
+| frequency at code 0 | at most 7.5 | 6.4084 | MHz | ff_cold | 3.4189 | 6.4084 | met on the schematic |
+| frequency at code 63 | at least 8.5 | 8.6278 | MHz | fs_hot | 8.6278 | 16.525 | met on the schematic |
 
 ## Rows judged in the mismatch_1 runs
 
@@ -494,18 +494,18 @@ The table of `build/corners/mismatch_1/spec/table.md`, as signoff wrote it.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| first CLKOUT rise of the settled clock after enable | at most 3 | 1.7867 | us | tt | 1.7867 | 1.7867 | met on the schematic |
-| the same after an enable that follows a 0.5 us disable | at most 3 | 1.7818 | us | tt | 1.7818 | 1.7818 | met on the schematic |
-| shortest CLKOUT period after either enable, against the settled period | at least -3 | -0.11 | % | tt | -0.11 | -0.11 | met on the schematic |
-| narrowest CLKOUT pulse after either enable, against the settled period | at least 33.3 | 49.924 | % | tt | 49.924 | 49.924 | met on the schematic |
-| frequency at code 0 | at most 7.5 | 4.8041 | MHz | tt | 4.8041 | 4.8041 | met on the schematic |
-| frequency at code 63 | at least 8.5 | 12.372 | MHz | tt | 12.372 | 12.372 | met on the schematic |
-| duty cycle at code 32 under mismatch | at least 47, at most 53 | 50.087 | % | tt sample 6 | 49.957 | 50.087 | met on the schematic |
-| duty cycle at code 32 under mismatch | at least 47, at most 53 | 50.087 | % | tt sample 6 | 49.957 | 50.087 | met on the schematic |
-| duty cycle at code 0 under mismatch | at least 47, at most 53 | 49.876 | % | tt sample 5 | 49.876 | 50.071 | met on the schematic |
-| duty cycle at code 0 under mismatch | at least 47, at most 53 | 49.876 | % | tt sample 5 | 49.876 | 50.071 | met on the schematic |
-| duty cycle at code 63 under mismatch | at least 47, at most 53 | 50.145 | % | tt sample 6 | 50.062 | 50.145 | met on the schematic |
-| duty cycle at code 63 under mismatch | at least 47, at most 53 | 50.145 | % | tt sample 6 | 50.062 | 50.145 | met on the schematic |
+| first CLKOUT rise of the settled clock after enable | at most 3 | 1.7803 | us | tt | 1.7803 | 1.7803 | met on the schematic |
+| the same after an enable that follows a 0.5 us disable | at most 3 | 1.7754 | us | tt | 1.7754 | 1.7754 | met on the schematic |
+| shortest CLKOUT period after either enable, against the settled period | at least -3 | -0.113 | % | tt | -0.113 | -0.113 | met on the schematic |
+| narrowest CLKOUT pulse after either enable, against the settled period | at least 33.3 | 49.922 | % | tt | 49.922 | 49.922 | met on the schematic |
+| frequency at code 0 | at most 7.5 | 4.813 | MHz | tt | 4.813 | 4.813 | met on the schematic |
+| frequency at code 63 | at least 8.5 | 12.425 | MHz | tt | 12.425 | 12.425 | met on the schematic |
+| duty cycle at code 32 under mismatch | at least 47, at most 53 | 50.087 | % | tt sample 6 | 49.958 | 50.087 | met on the schematic |
+| duty cycle at code 32 under mismatch | at least 47, at most 53 | 50.087 | % | tt sample 6 | 49.958 | 50.087 | met on the schematic |
+| duty cycle at code 0 under mismatch | at least 47, at most 53 | 49.876 | % | tt sample 5 | 49.876 | 50.07 | met on the schematic |
+| duty cycle at code 0 under mismatch | at least 47, at most 53 | 49.876 | % | tt sample 5 | 49.876 | 50.07 | met on the schematic |
+| duty cycle at code 63 under mismatch | at least 47, at most 53 | 50.146 | % | tt sample 6 | 50.062 | 50.146 | met on the schematic |
+| duty cycle at code 63 under mismatch | at least 47, at most 53 | 50.146 | % | tt sample 6 | 50.062 | 50.146 | met on the schematic |
 
 ## Rows judged in the mismatch_2 runs
 
@@ -513,18 +513,18 @@ The table of `build/corners/mismatch_2/spec/table.md`, as signoff wrote it.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| first CLKOUT rise of the settled clock after enable | at most 3 | 2.1334 | us | ss_hot | 1.5537 | 2.1334 | met on the schematic |
-| the same after an enable that follows a 0.5 us disable | at most 3 | 2.1315 | us | ss_hot | 1.5446 | 2.1315 | met on the schematic |
-| shortest CLKOUT period after either enable, against the settled period | at least -3 | -0.009 | % | ff_cold | -0.009 | -0 | met on the schematic |
+| first CLKOUT rise of the settled clock after enable | at most 3 | 2.1284 | us | ss_hot | 1.5473 | 2.1284 | met on the schematic |
+| the same after an enable that follows a 0.5 us disable | at most 3 | 2.1265 | us | ss_hot | 1.5363 | 2.1265 | met on the schematic |
+| shortest CLKOUT period after either enable, against the settled period | at least -3 | -0.013 | % | ff_cold | -0.013 | -0 | met on the schematic |
 | narrowest CLKOUT pulse after either enable, against the settled period | at least 33.3 | 49.972 | % | ss_hot | 49.972 | 49.983 | met on the schematic |
-| frequency at code 0 | at most 7.5 | 6.3905 | MHz | ff_cold | 3.4939 | 6.3905 | met on the schematic |
-| frequency at code 63 | at least 8.5 | 9.0469 | MHz | ss_hot | 9.0469 | 16.422 | met on the schematic |
-| duty cycle at code 32 under mismatch | at least 47, at most 53 | 50.049 | % | ss_hot sample 1 | 50.009 | 50.049 | met on the schematic |
-| duty cycle at code 32 under mismatch | at least 47, at most 53 | 50.049 | % | ss_hot sample 1 | 50.009 | 50.049 | met on the schematic |
+| frequency at code 0 | at most 7.5 | 6.4084 | MHz | ff_cold | 3.4989 | 6.4084 | met on the schematic |
+| frequency at code 63 | at least 8.5 | 9.074 | MHz | ss_hot | 9.074 | 16.525 | met on the schematic |
+| duty cycle at code 32 under mismatch | at least 47, at most 53 | 50.049 | % | ss_hot sample 1 | 50.01 | 50.049 | met on the schematic |
+| duty cycle at code 32 under mismatch | at least 47, at most 53 | 50.049 | % | ss_hot sample 1 | 50.01 | 50.049 | met on the schematic |
 | duty cycle at code 0 under mismatch | at least 47, at most 53 | 49.916 | % | ff_cold sample 3 | 49.916 | 50.021 | met on the schematic |
 | duty cycle at code 0 under mismatch | at least 47, at most 53 | 49.916 | % | ff_cold sample 3 | 49.916 | 50.021 | met on the schematic |
-| duty cycle at code 63 under mismatch | at least 47, at most 53 | 50.116 | % | ff_cold sample 3 | 50.067 | 50.116 | met on the schematic |
-| duty cycle at code 63 under mismatch | at least 47, at most 53 | 50.116 | % | ff_cold sample 3 | 50.067 | 50.116 | met on the schematic |
+| duty cycle at code 63 under mismatch | at least 47, at most 53 | 50.118 | % | ff_cold sample 3 | 50.067 | 50.118 | met on the schematic |
+| duty cycle at code 63 under mismatch | at least 47, at most 53 | 50.118 | % | ff_cold sample 3 | 50.067 | 50.118 | met on the schematic |
 
 ## Failed runs
 

@@ -145,7 +145,7 @@ The shares add up to 2.31 points. The sw_ref share comes from the supply of its 
 
 ## Regulator starved its pair at fs_hot
 
-With the longer pass device, the osc bench at fs_hot (fast NMOS, slow PMOS, 125 C, 1.62 V) ran its first CLKOUT periods 22.8% short, because VTOP rose at about 1 V/us and settled near 2.8 us, after the start timer. The followers that lift VREFP and the feedback tap to the NMOS pair (W = 8 um, L = 0.5 um) put the pair's gates at 0.61 V there, which left the tail at 34 mV in deep triode, so the pair could not slew the large pass gate with its full tail current. Followers of W = 4 um and L = 1 um lift the gates further, and the first periods at fs_hot, ss_cold and ff_hot_low now lie within 0.3% of the settled period (osc development runs). They cost line regulation at fs_hot, 20.2 mV/V with VTOP held within 5 mV down to 1.644 V only; W = 1 um, L = 2 um gave 29 mV/V and 1.668 V, and W = 2 um, L = 1 um 23.4 mV/V and 1.654 V (dac_ldo bench). That crossing stays listed in signoff/pending.
+With the longer pass device, the osc bench at fs_hot (slow NMOS and fast PMOS in this kit's fs files, 125 C, 1.62 V) ran its first CLKOUT periods 22.8% short, because VTOP rose at about 1 V/us and settled near 2.8 us, after the start timer. The followers that lift VREFP and the feedback tap to the NMOS pair (W = 8 um, L = 0.5 um) put the pair's gates at 0.61 V there, which left the tail at 34 mV in deep triode, so the pair could not slew the large pass gate with its full tail current. Followers of W = 4 um and L = 1 um lift the gates further, and the first periods at fs_hot, ss_cold and ff_hot_low now lie within 0.3% of the settled period (osc development runs). They cost line regulation at fs_hot, 20.2 mV/V with VTOP held within 5 mV down to 1.644 V only; W = 1 um, L = 2 um gave 29 mV/V and 1.668 V, and W = 2 um, L = 1 um 23.4 mV/V and 1.654 V (dac_ldo bench). That crossing stays listed in signoff/pending.
 
 ## Supply stretch brought under 2%
 
@@ -168,9 +168,27 @@ The path from a threshold crossing to the reversal of IN1 shortened from 3.58 ns
 
 Attempt 11 is built. It puts a quarter of attempt 10's gate capacitance on the OTA's IB node, which the bias has to slew at enable. The sw_ref gap now follows the resistor's RC, and it lies between 0.31 ns (ff_cold) and 0.50 ns (ss_hot) on the sw_ref bench. On development runs the osc, stb and range benches kept every row (tt and ss_cold for osc, the four corners for stb, ss_hot and ff_cold for range). The 0.79% rise of the ramp slope with VDD that remains was not traced to a block.
 
-## Findings of make corners not yet mended
+## Findings of make corners
 
-The run of `make corners` on the final cells (doc/corners.md) met every start-up, stability and duty row at the four corners and six crossings, and every duty row under mismatch (49.88% to 50.15% at codes 0, 32 and 63). Two findings stay open. At fs_hot code 63 reaches 8.476 MHz against 8.5 MHz. Under mismatch the frequency at code 32 spreads with a standard deviation of 7.5% at tt, and at ff_cold seed 3 code 0 runs at 8.92 MHz, so the trim range does not cover that sample. Neither cause has been traced yet, and both stand in signoff/pending.
+The first run of `make corners` on the cells with the final supply-stretch changes met every start-up, stability and duty row at the four corners and six crossings, and every duty row under mismatch, and left three findings. At fs_hot code 63 reached 8.476 MHz against 8.5 MHz, and the regulator held VTOP down to 1.644 V only. Under mismatch the frequency at code 32 spread with a standard deviation of 7.5% at tt, and at ff_cold seed 3 code 0 ran at 8.92 MHz, beyond the trim range. The comparator note below mends the first. The regulator's stays listed with its attempts, under "Regulator starved its pair at fs_hot". The trim range at ff_cold seed 3 is traced under "Trim range short of ff_cold sample 3".
+
+## Comparator pairs in triode at fs_hot
+
+This kit's fs corner files pair slow NMOS (vth0 +27 mV, mobility -5%) with fast PMOS (vth0 +155 mV for pfet_01v8_lvt, mobility +10%), the reverse of what the name suggests. At fs_hot the comparator's lvt PMOS threshold fell to 0.08 V, against 0.34 V at ss_hot, while the slow NMOS diode of the decision stage sat at 0.79 V. Every PMOS pair then ran in triode. In the first preamplifier the drain lay 0.16 V below the tail against a saturation voltage of 0.21 V, so gds reached half of gm, and the decision pair's drains sat above its gates. The comparator took 4.16 ns and 3.85 ns on its two edges, against 2.82 ns and 2.60 ns at ss_hot, with 0.83 mV and 1.60 mV of offset, and code 63 ran at 8.476 MHz (comparator delay and range benches, first run of make corners).
+
+Each attempt below is the comparator delay bench on a development netlist at the ten corners of make corners. These decks ran with the kit's spinit (ngbehavior hsa), as signoff runs them; runs without it moved the delays by up to 0.4 ns and are not listed.
+
+| Attempt | Change | fs_hot delays (ns) | fs_hot offsets (mV) | tt delays (ns) |
+|---|---|---|---|---|
+| 0 | none | 4.158, 3.850 | 0.83, 1.60 | 2.352, 2.222 |
+| 1 | decision pair's well at VDD | 3.766, 3.497 | 0.76, 1.46 | 2.278, 2.206 |
+| 2 | attempt 1 and second preamplifier loads L = 24 um (from 28 um) | 3.464, 3.718 | 0.40, 0.77 | 2.249, 2.145 |
+| 3 | attempt 1 and second loads L = 20 um | 3.653, 4.224 | 0.21, 0.42 | 2.236, 2.106 |
+| 4 | attempt 1, first loads L = 18 um (from 21 um), second 22 um | 3.447, 3.762 | 0.28, 0.47 | 2.236, 2.122 |
+| 5 | attempt 1, first and second loads L = 18 um | 3.660, 4.281 | 0.08, 0.14 | 2.242, 2.109 |
+| 6 | every pair pfet_01v8 | 3.695, 3.873 | 0.04, 0.04 | 3.206, 3.644 |
+
+Attempt 2 is built. At balance at fs_hot the well at VDD raises the decision pair's threshold from -0.02 V to 0.08 V by its body effect, and the shorter second loads lower that stage's drains from 0.73 V to 0.63 V, which halves the offset there (operating points of the comparator delay bench). The decision pair still runs below its saturation voltage at balance at fs_hot, so the gain there stays short of the other corners. Shorter loads slowed ff_hot_low (3.17 ns and 3.64 ns in attempt 5), and standard-Vt pairs slowed every other corner (5.32 ns at sf_cold). In the second run of make corners (doc/corners.md) the comparator takes 3.46 ns and 3.72 ns at fs_hot and no more than 2.77 ns and 3.01 ns elsewhere, code 63 reaches 8.628 MHz at fs_hot, and every other row of that run holds but the regulator's at fs_hot.
 
 ## Model returned NaN on its first iteration
 
