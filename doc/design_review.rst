@@ -81,7 +81,7 @@ The plan was reviewed before any design work by reading the specification and th
      - serious
      - ngspice draws mismatch in netlist order, so at one seed the OTA's own bench and the whole oscillator simulate different samples. A difference of 1.4 mV in OTA offset moves f by 2.2% at 1.6% a mV, beyond agree_chosen, and 1 mV of PTAT amplifier offset adds 1.9%.
      - Every figure that the model's fit needs is measured on the whole oscillator's own instances, in the same ngspice run that then runs the transistors at the chosen code. The run takes the code table by a dc sweep, visits codes 63, 32 and 0 in one transient, pauses while the fit and the search with the model pick the code, and resumes at that code. The bench prints VC1 - VC2 at the chosen code from the fit (dv_chosen_fit_mv) and from the resumed transient (dv_chosen_tran_mv).
-     - trim (agree_chosen, main_trimmed) at every corner and seed; at tt sample 1 the two figures read 176.80 and 177.08 mV, against 184.08 and 184.35 mV at sample 2
+     - trim (agree_chosen, main_trimmed) at every corner and seed; in the clean-clone CI run at tt the two figures read 173.96 and 174.08 mV at sample 1, against 184.14 and 184.26 mV at sample 2
    * - 15
      - serious
      - Typical corner, code 32, EN rising. A lone pulse came 0.11 us after the edge, then periods of 61, 75, 93 and 110 ns before the settled 122.5 ns, and an enable after 0.5 us low gave periods down to 55 ns. VC1 - VC2 ran to twice its settled value while the regulator slewed VTOP up, and the integrator left reset halfway between the thresholds.
@@ -100,5 +100,5 @@ The plan was reviewed before any design work by reading the specification and th
    * - 18
      - minor
      - supply_stretch reads about +2.3% from 1.62 V to 1.98 V at code 32 against 2%.
-     - The reference switches' drivers and the OTA's current sources took about 0.9 points each and the comparator and outbuf 0.8 together (the split is in the design notes). sw_ref's gap is now set by a poly resistor with lvt drivers, the OTA's current sources are L = 2 um and the comparator's NOR is twice as wide, which gives +1.69%.
+     - The reference switches' drivers and the OTA's current sources took about 0.9 points each and the comparator and outbuf 0.8 together (the split is in the design notes). sw_ref's gap is now set by a poly resistor with lvt drivers, the OTA's current sources are L = 2 um and the comparator's NOR is twice as wide, which gave +1.69%, and +1.77% with the comparator of the fs_hot fix (clean-clone CI run).
      - supply (supply_stretch, a stretch row that gates nothing)

@@ -75,27 +75,45 @@ The figures that the model needs are measured on the whole oscillator's own inst
 
 ## Results
 
-Every figure below comes from transistors, with the extracted layout of mrc_core and the other cells from their schematics, simulated in ngspice by `signoff run signoff/telrix.toml` in `make test` by the clean-clone `.ci/run` of this release, with the bench named in the table. signoff labels these rows "met on the schematic" because the cells other than the core are schematics. That run ends in SIGNOFF OPEN: every row that it measures is met, and the rows that need the model, the trim search and the flow stand in `signoff/pending`. The benches load CLKOUT with 50 fF and a clkbuf_4, feed the references through 100 ohm and IBIAS from a 10 uA source with 10 Mohm of output resistance. The start-up rows judge every CLKOUT period and pulse from the first enable and from an enable that follows a 0.5 us disable.
+Every figure below comes from `signoff run signoff/telrix.toml` in `make test`, run by the clean-clone `.ci/run` of this release, with the bench named in each row. Transistor figures simulate the extracted layout of mrc_core and the schematics of the other cells in ngspice, so signoff labels them "met on the schematic". Model figures come from the Verilog-A model fitted in the same ngspice run as the transistors of that corner and seed. The trim rows give the least and greatest of mismatch seeds 1 to 4 at each corner, and the other rows have mismatch off. That run ends in SIGNOFF OPEN, because ff_cold sample 3 lies outside the trim range and misses both trimmed-frequency rows, which stand in `signoff/pending` with their cause. The benches load CLKOUT with 50 fF and a clkbuf_4, feed the references through 100 ohm and IBIAS from a 10 uA source with 10 Mohm of output resistance. The start-up rows judge every CLKOUT period and pulse from the first enable and from an enable that follows a 0.5 us disable.
 
-| Figure | tt | ss_hot | ff_cold | ss_cold | Limit | Bench |
-|---|---|---|---|---|---|---|
-| Frequency at code 32 (MHz) | 7.896 | 5.744 | 10.506 | 8.245 | 7.5 to 8.5 at tt | osc |
-| Duty cycle at code 32 (%) | 50.03 | 50.03 | 50.02 | 50.07 | 47 to 53 at the chosen code | osc |
-| Frequency at code 0 (MHz) | 4.804 | 3.494 | 6.391 | 5.029 | at most 7.5 | range |
-| Frequency at code 63 (MHz) | 12.37 | 9.047 | 16.42 | 12.84 | at least 8.5 | range |
-| Oscillation after EN (us) | 1.787 | 2.133 | 1.554 | 2.052 | at most 3 | osc |
-| Oscillation after EN following a 0.5 us disable (us) | 1.782 | 2.132 | 1.545 | 2.003 | at most 3 | osc |
-| Shortest CLKOUT period after EN, against the settled one (%) | -0.11 | 0.00 | -0.01 | -0.02 | at least -3 | osc |
-| Narrowest CLKOUT pulse after EN, against the settled period (%) | 49.92 | 49.97 | 49.98 | 49.92 | at least 33.3 | osc |
-| PTAT current settled after EN (us) | 0.505 | 0.594 | 0.445 | 0.596 | at most 3 | osc |
-| Supply current (mA) | 0.516 | 0.508 | 0.531 | 0.486 | at most 1.6 at tt | osc |
-| OTA differential loop phase margin (deg) | 65.1 | 62.6 | 66.3 | 73.8 | at least 45 | stb |
-| OTA common-mode loop phase margin (deg) | 70.5 | 73.3 | 66.7 | 73.1 | at least 45 | stb |
-| Regulator loop phase margin (deg) | 59.2 | 80.2 | 57.2 | 66.2 | at least 45 | stb |
-| PTAT amplifier loop phase margin (deg) | 73.5 | 73.7 | 74.2 | 71.4 | at least 45 | stb |
-| Frequency change from 1.62 V to 1.98 V at code 32 (%) | 1.69 | | | | -2 to 2, stretch | supply |
+| Figure | tt | ss_hot | ff_cold | ss_cold | Limit | Source | Bench |
+|---|---|---|---|---|---|---|---|
+| Frequency after trim, model (MHz) | 7.958 to 8.001 | 7.949 to 8.001 | 7.929 to 8.875 | 7.937 to 8.046 | 7.76 to 8.24 | model | trim |
+| Frequency after trim, transistors at the chosen code (MHz) | 7.924 to 8.048 | 7.984 to 8.098 | 7.878 to 8.951 | 7.940 to 8.037 | 7.76 to 8.24 | transistors | trim |
+| Model against transistors at the chosen code (%) | -0.58 to 0.50 | -1.19 to -0.27 | -1.55 to 0.75 | -0.93 to 1.16 | -2 to 2 | model and transistors | trim |
+| Duty cycle at the chosen code (%) | 49.98 to 50.04 | 50.05 to 50.10 | 49.92 to 50.02 | 50.01 to 50.09 | 47 to 53 | transistors | trim |
+| Calibration time after reset release (us) | 113.5 | 113.5 | 113.5 | 113.5 | at most 120 | model with RTL | trim |
+| Frequency at code 32 (MHz) | 7.919 | 5.756 | 10.551 | 8.265 | 7.5 to 8.5 at tt | transistors | osc |
+| Duty cycle at code 32 (%) | 50.03 | 50.03 | 50.02 | 50.07 | for information | transistors | osc |
+| Frequency at code 0 (MHz) | 4.813 | 3.499 | 6.408 | 5.037 | at most 7.5 | transistors | range |
+| Frequency at code 63 (MHz) | 12.425 | 9.074 | 16.525 | 12.880 | at least 8.5 | transistors | range |
+| Largest step between adjacent codes, model (%) | 1.61 | 1.59 | 1.62 | 1.59 | at most 2 | model | sweep |
+| Smallest step between adjacent codes, model (%) | 1.41 | 1.44 | 1.40 | 1.38 | at least 0 | model | sweep |
+| Model against transistors at code 32 (%) | -0.04 | -0.15 | -0.03 | -0.03 | -2 to 2 | model and transistors | agree |
+| Oscillation after EN (us) | 1.780 | 2.128 | 1.547 | 2.045 | at most 3 | transistors | osc |
+| Oscillation after EN following a 0.5 us disable (us) | 1.775 | 2.127 | 1.536 | 1.994 | at most 3 | transistors | osc |
+| Shortest CLKOUT period after EN, against the settled one (%) | -0.11 | -0.00 | -0.01 | -0.02 | at least -3 | transistors | osc |
+| Narrowest CLKOUT pulse after EN, against the settled period (%) | 49.92 | 49.97 | 49.98 | 49.91 | at least 33.3 | transistors | osc |
+| PTAT current settled after EN (us) | 0.505 | 0.594 | 0.445 | 0.596 | at most 3 | transistors | osc |
+| Supply current (mA) | 0.517 |  |  |  | at most 1.6 at tt | transistors | osc |
+| OTA differential loop phase margin (deg) | 65.1 | 62.6 | 66.3 | 73.8 | at least 45 | transistors | stb |
+| OTA common-mode loop phase margin (deg) | 70.5 | 73.3 | 66.7 | 73.1 | at least 45 | transistors | stb |
+| Regulator loop phase margin (deg) | 59.2 | 80.2 | 57.2 | 66.2 | at least 45 | transistors | stb |
+| PTAT amplifier loop phase margin (deg) | 73.5 | 73.7 | 74.2 | 71.4 | at least 45 | transistors | stb |
+| Frequency change from 1.62 V to 1.98 V at code 32 (%) | 1.77 |  |  |  | -2 to 2, stretch | transistors | supply |
 
-The duty cycle at code 32 is printed for information; the specification judges it at the code that the trim chooses. No period jitter is claimed, since the devices are silent in transient simulation. The corners, crossings and mismatch seeds of `make corners` are in doc/corners.md. There the duty cycle holds 49.88% to 50.15% at codes 0, 32 and 63 over every seed, while the frequency at code 32 spreads with a standard deviation of 7.5% at tt, and code 63 at the fs_hot crossing reaches 8.476 MHz only. Both findings stand in `signoff/pending`.
+The trim logic and its flow give one figure each in the same run.
+
+| Figure | Value | Limit | Source | Bench |
+|---|---|---|---|---|
+| Failed checks of the Verilator bench around the frequency law | 0 | 0 | RTL in Verilator | sar_tb |
+| Outputs unknown after reset | 0 | 0 | RTL in Icarus Verilog | sar_tb |
+| Routing and DRC violations | 0 | 0 | OpenROAD flow on sky130hd | flow |
+| Worst setup slack at the slow and fast corners with a 5% derate (ns) | 34.216 | at least 0 | OpenROAD flow on sky130hd | flow |
+| Worst hold slack at the slow and fast corners with a 5% derate (ns) | 0.121 | at least 0 | OpenROAD flow on sky130hd | flow |
+
+No period jitter is claimed, since the devices are silent in transient simulation. The corners, crossings and mismatch seeds of `make corners` are in doc/corners.md. There the duty cycle holds 49.88% to 50.15% at codes 0, 32 and 63 over every seed, the frequency at code 32 spreads with a standard deviation of 7.5% at tt, and at the fs_hot crossing code 63 reaches 8.628 MHz. The regulator holds VTOP to 1.644 V only at fs_hot, against 1.62 V, which stands in `signoff/pending`. The datasheet, doc/datasheet.md, is generated from this run and from doc/corners.md by `make datasheet`.
 
 The drawn core passes DRC in KLayout and Magic, LVS and extraction, and holds each side's integrating capacitance (3.08 pF at tt) within 0.05% of the other at every corner (`signoff run signoff/mrc_core.toml`, SIGNOFF PASS). Magic's extraction counts the metal overlap inside each MIM unit, so each side reads about 4.5% above the schematic.
 
@@ -121,7 +139,7 @@ The project needs `signoff`, the sign-off command installed on the machine, toge
 
 The frequency, duty and start-up measurement (`tcl/measure.tcl` with the commands `osc_post.tcl`, `range_post.tcl` and `supply_post.tcl`) is product code, tested by `tclsh tests/run_tcl_tests.tcl` on synthetic waveforms in `tests/cases/`. `tcl/corners_report.tcl` runs `make corners` and writes doc/corners.md.
 
-Every whole-oscillator bench takes `.options reltol=1e-4 trtol=1` from benches/fixture.spice and lets the step follow the edges with a 5 ns bound. Against the former fixed 0.1 ns bound this moves frequency by less than 0.08% and duty by 0.01 points (doc/design_notes.md). A clean-clone `.ci/run` took 6 minutes 19 seconds on 8 cores with the machine otherwise idle (37 CPU minutes).
+Every whole-oscillator bench takes `.options reltol=1e-4 trtol=1` from benches/fixture.spice and lets the step follow the edges with a 5 ns bound. Against the former fixed 0.1 ns bound this moves frequency by less than 0.08% and duty by 0.01 points (doc/design_notes.md). A clean-clone `.ci/run` took 28 minutes 51 seconds on 8 cores (151 CPU minutes), with a single-corner development run sharing the machine for part of it.
 
 ## Documents
 
@@ -130,4 +148,5 @@ Every whole-oscillator bench takes `.options reltol=1e-4 trtol=1` from benches/f
 | doc/design_review.rst | findings of the design review, each with its fix and the bench and row that cover it |
 | doc/design_notes.md | design failures met while building, with cause and fix |
 | doc/corners.md | every figure of `make corners` with its corner, seed and run, generated by tcl/corners_report.tcl |
+| doc/datasheet.md | the datasheet with its plots, generated by tcl/datasheet.tcl from the sign-off run and doc/corners.md |
 | signoff/pending | every row, cell and fault not built or not met yet |

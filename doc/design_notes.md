@@ -238,4 +238,13 @@ Three attempts were run on a copy of the cells, each with the trim bench at ff_c
 | 2 | the loads at 4 times their area (L = 2 um, W = 4 um) | offset 3.18 mV, code 0 at 8.242 MHz, model 8.28 MHz | code 32 at tt 7.931 MHz |
 | 3 | attempt 2, with the PTAT branch sources, amplifier pair and loads, output mirror and I_P sink at 4 times their area | code 0 at 7.936 MHz, model 8.00 MHz, within the range | stb at tt: common-mode margin 38.6 degrees against 45, PTAT margin 56.0 degrees, and the held state lost with the output common mode at 0.43 V |
 
-Attempt 3 meets the row for the sample, but the larger loads put four times the gate capacitance on the common-mode feedback node, and that loop's margin falls below the specification's 45 degrees. None of the three is built. A fix needs the common-mode loop compensated for the larger loads, and it stands in signoff/pending with the sample's figures.
+Attempt 3 meets the row for the sample, but the larger loads put four times the gate capacitance on the common-mode feedback node, and that loop's margin falls below the specification's 45 degrees.
+
+Two further attempts were run after the comparator change of "Comparator pairs in triode at fs_hot", each with the trim bench at ff_cold (samples 1 to 4) on development netlists.
+
+| Attempt | Change | ff_cold sample 3 | Other rows |
+|---|---|---|---|
+| 4 | DAC ratio 1.0185 from 1.017 and base 96.4 mV from 105 mV (`tcl/gen_dac6.tcl`), code 63 kept | code 0 at 8.403 MHz, model 8.344 MHz | dac6 step 1.875% against the 1.9% budget, code 32 at tt 7.650 MHz |
+| 5 | attempt 4, with the OTA's first-stage loads at 4 times their area, three units a side on a fixed bias and two on the common-mode feedback, and the feedback's sense pair at W = 12 um | code 2, model 7.977 MHz, transistors 7.977 MHz | stb met at the four corners (common mode 60.9 degrees at ff_cold); sample 2 trimmed with the model at 8.052 MHz and the transistors at 7.248 MHz, 11.1% apart |
+
+Attempt 4 shows that the DAC's range alone cannot reach the sample, since the chopped offset's share of the ramp current does not scale with VC1 - VC2. Attempt 5 trims the sample, but the model and the transistors part at sample 2, which was not traced. Neither is built, and the rows stand in signoff/pending with the sample's figures.
