@@ -139,7 +139,7 @@ The project needs `signoff`, the sign-off command installed on the machine, toge
 
 The frequency, duty and start-up measurement (`tcl/measure.tcl` with the commands `osc_post.tcl`, `range_post.tcl` and `supply_post.tcl`) is product code, tested by `tclsh tests/run_tcl_tests.tcl` on synthetic waveforms in `tests/cases/`. `tcl/corners_report.tcl` runs `make corners` and writes doc/corners.md.
 
-Every whole-oscillator bench takes `.options reltol=1e-4 trtol=1` from benches/fixture.spice and lets the step follow the edges with a 5 ns bound. Against the former fixed 0.1 ns bound this moves frequency by less than 0.08% and duty by 0.01 points (doc/design_notes.md). A clean-clone `.ci/run` took 28 minutes 51 seconds on 8 cores (151 CPU minutes), with a single-corner development run sharing the machine for part of it.
+Every whole-oscillator bench takes `.options reltol=1e-4 trtol=1` from benches/fixture.spice and lets the step follow the edges with a 5 ns bound. Against the former fixed 0.1 ns bound this moves frequency by less than 0.08% and duty by 0.01 points (doc/design_notes.md). A clean-clone `.ci/run` took 26 minutes 10 seconds on 8 cores with the machine otherwise idle (146 CPU minutes), and gave the figures above.
 
 ## Documents
 
