@@ -30,7 +30,7 @@ signoff: netlist layout-gds
 	signoff run $(CORE_CONFIG)
 	signoff run $(CONFIG)
 
-test: netlist layout-png
+test: netlist layout-png-build
 	signoff run $(CORE_CONFIG)
 	signoff run $(CONFIG)
 	@echo "open items (signoff/pending):"
@@ -38,20 +38,24 @@ test: netlist layout-png
 	tclsh tests/run_tcl_tests.tcl
 	tclsh tests/datasheet_tests.tcl
 	tclsh tests/model_tests.tcl
-	tclsh tcl/datasheet.tcl -doc build/datasheet/doc/datasheet.md -images build/datasheet/doc
+	tclsh tcl/datasheet.tcl -doc build/datasheet/doc/datasheet.md -layout build/layout/mrc_core_layout.png
 
 clean:
 	rm -rf build
 
-.PHONY: layout layout-gds layout-png
+.PHONY: layout layout-gds layout-png layout-png-build
 LAYOUT_FLAGS ?= -j 2
 
 layout-gds:
 	@mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/mrc_core.tcl
 
+# make layout renders the committed picture, make test a copy under build
 layout-png: layout-gds
 	klayout -zz -r layout/mrc_core_png.py -rd gds=build/layout/mrc_core.gds -rd png=doc/mrc_core_layout.png
+
+layout-png-build: layout-gds
+	klayout -zz -r layout/mrc_core_png.py -rd gds=build/layout/mrc_core.gds -rd png=build/layout/mrc_core_layout.png
 
 layout: layout-png netlist
 	signoff run $(CORE_CONFIG) $(LAYOUT_FLAGS)
@@ -79,8 +83,8 @@ model: netlist layout-gds
 cal: netlist layout-gds
 	signoff sim $(CONFIG) trim --corner $(MODEL_CORNERS) --samples 4 -j $$(nproc) --out build/cal
 
-# doc/datasheet.md and its plots from the last signoff run of signoff/telrix.toml
-# (make signoff or make test) and from make corners
+# doc/datasheet.in.md filled into doc/datasheet.md with its plots, from the last
+# signoff run of signoff/telrix.toml in build/signoff/telrix and from doc/corners.md
 .PHONY: datasheet
 datasheet:
 	tclsh tcl/datasheet.tcl

@@ -35,7 +35,8 @@ module telrix_osc(VDD, VSS, VREFP, VREFN, IBIAS, EN, CODE5, CODE4, CODE3, CODE2,
 
   // comparator
   parameter real tau_comparator = 3e-9 from (0:inf);
-  parameter real v_overdrive = 1e-3 from (0:inf);
+  parameter real v_overdrive = 0.5e-3 from [0:inf);
+  parameter real v_decision = 0.2e-3 from (0:inf);
 
   // enable, start timer, output and supply
   parameter real t_start = 1.8e-6 from (0:inf);
@@ -111,9 +112,11 @@ module telrix_osc(VDD, VSS, VREFP, VREFN, IBIAS, EN, CODE5, CODE4, CODE3, CODE2,
     // ota with finite gain, one pole and its chopped offset (3-71, 3-72)
     I(error) <+ g_scale * (V(error) - V(ramp) / a0 - ddt(V(ramp)) / wu + state * vos);
 
-    // comparator as a first-order lag after a smooth decision
+    // comparator as a first-order lag after a smooth decision, which comes
+    // once outp has passed the threshold by the overdrive; a slower ramp
+    // takes longer to reach it
     outp = vcm_out + 0.5 * V(ramp);
-    target = enable * (-tanh((outp - threshold) / v_overdrive)) + (1 - enable);
+    target = enable * (-tanh((outp - threshold - state * v_overdrive) / v_decision)) + (1 - enable);
     I(lag) <+ g_scale * (tau_comparator * ddt(V(lag)) + V(lag) - target);
 
     // start timer holds clkout low after enable

@@ -5,17 +5,31 @@ source [file join [file dirname [file normalize [info script]]] measure.tcl]
 namespace eval model {
     variable root [file normalize [file join [file dirname [info script]] ..]]
 
-    # kit-like threshold and body-effect figures of nfet_01v8_lvt, held while
-    # the fit moves the mobility, offset and scale
-    variable gamma 0.45
-    variable psi0 0.8
-    variable vt0 0.45
+    # threshold and body-effect figures of the quad, held while the fit moves
+    # its scale and mobility; their one source is the model's own defaults
+    variable held {}
+    set chan [open [file join $root model telrix_osc.va] r]
+    set text [read $chan]
+    close $chan
+    foreach name {vt0 gamma psi0 v_decision} {
+        if {![regexp "parameter real $name = (\\S+?)\[ ;\]" $text -> value]} {
+            error "model/telrix_osc.va gives no default for $name"
+        }
+        dict set held $name $value
+    }
+    variable decision_width [dict get $held v_decision]
 
     # nodes of the transistor oscillator that the fit reads
     variable probes {
         v(xdut.q) v(clkout) v(xdut.outp) v(xdut.outn) v(xdut.in1) v(xdut.in2)
         v(xdut.xint.vg1) v(xdut.xint.vg2) v(xdut.vth) v(xdut.vth_h) v(xdut.vth_l)
         v(xdut.vc1) v(xdut.vc2) i(vdd)
+    }
+
+    # nodes and currents of the dc sweeps
+    variable statics {
+        v(xdut.vc1) v(xdut.vc2) v(xdut.in1) v(xdut.in2) v(xdut.xint.vg1) v(xdut.xint.vg2)
+        v(xdut.vth_h) v(xdut.vth_l) i(vforce_1) i(vforce_2)
     }
 }
 
@@ -87,6 +101,36 @@ proc model::slice {times values from to} {
     return $out
 }
 
+# mean delay from the model's outp meeting vth_high (rising) or vth_low
+# (falling) on the line before each turn to the turn itself
+proc model::turn_delay {phase vth_high vth_low} {
+    set delays {}
+    foreach turn [dict get $phase turns] {
+        lassign $turn t slope intercept
+        set level [expr {2 * (($slope > 0 ? $vth_high : $vth_low) - [dict get $phase vcm_out])}]
+        lappend delays [expr {$t - ($level - $intercept) / $slope}]
+    }
+    return [mean $delays]
+}
+
+# Time-weighted mean of a sliced list of time and value pairs. The step
+# follows the edges, so samples crowd at the reversals, and a plain mean of
+# samples weighs their spikes many times over.
+proc model::time_mean {pairs} {
+    if {[llength $pairs] < 4} {
+        error "a time mean needs two or more samples"
+    }
+    set area 0.0
+    foreach {t0 v0} [lrange $pairs 0 end-2] {t1 v1} [lrange $pairs 2 end] {
+        set area [expr {$area + 0.5 * ($v0 + $v1) * ($t1 - $t0)}]
+    }
+    set span [expr {[lindex $pairs end-1] - [lindex $pairs 0]}]
+    if {$span <= 0} {
+        error "a time mean over no time"
+    }
+    return [expr {$area / $span}]
+}
+
 # Figures of one settled stretch of the running oscillator, from to to (s).
 # The ramp figures come from the middle half of each half period, clear of
 # the switch and chopper transients at the reversals.
@@ -115,6 +159,7 @@ proc model::phase_figures {table from to vdd} {
     set cm_in {}
     set cm_ground {}
     set cm_out {}
+    set dv [lmap a $column(vc1) b $column(vc2) {expr {$a - $b}}]
     foreach p $column(outp) n $column(outn) a $column(in1) b $column(in2) c $column(vg1) d $column(vg2) {
         lappend vo [expr {$p - $n}]
         lappend vx [expr {$c - $d}]
@@ -126,6 +171,7 @@ proc model::phase_figures {table from to vdd} {
 
     set rising {}
     set falling {}
+    set lines {}
     foreach start [lrange $edges 0 end-1] stop [lrange $edges 1 end] {
         set length [expr {$stop - $start}]
         set a [expr {$start + 0.25 * $length}]
@@ -140,12 +186,14 @@ proc model::phase_figures {table from to vdd} {
             error "a half period near [format %.4g $start] s holds [llength $ts] points, at least 4 are needed"
         }
         set slope [lindex [line_fit $ts $vs] 0]
+        lappend lines [line_fit $ts $vs]
         set half [dict create slope $slope \
-            vx [mean [dict values [slice $times $vx $a $b]]] \
-            vin [mean [dict values [slice $times $vin $a $b]]] \
-            cm_in [mean [dict values [slice $times $cm_in $a $b]]] \
-            cm_ground [mean [dict values [slice $times $cm_ground $a $b]]] \
-            cm_out [mean [dict values [slice $times $cm_out $a $b]]]]
+            vx [time_mean [slice $times $vx $a $b]] \
+            vin [time_mean [slice $times $vin $a $b]] \
+            cm_in [time_mean [slice $times $cm_in $a $b]] \
+            cm_ground [time_mean [slice $times $cm_ground $a $b]] \
+            cm_out [time_mean [slice $times $cm_out $a $b]] \
+            dv [time_mean [slice $times $dv $a $b]]]
         if {$slope > 0} {
             lappend rising $half
         } else {
@@ -163,7 +211,7 @@ proc model::phase_figures {table from to vdd} {
     }
     set period [mean $periods]
 
-    foreach key {slope vx vin cm_in cm_ground cm_out} {
+    foreach key {slope vx vin cm_in cm_ground cm_out dv} {
         set up($key) [mean [lmap h $rising {dict get $h $key}]]
         set down($key) [mean [lmap h $falling {dict get $h $key}]]
     }
@@ -172,13 +220,17 @@ proc model::phase_figures {table from to vdd} {
 
     # Take the thresholds where outp meets the comparator's own input. That
     # node rings beyond the divider taps after each reversal and is still
-    # settling when the ramp arrives.
+    # settling when the ramp arrives. The output common mode moves with the
+    # ramp, since the quad's common-mode current reverses with the state, so
+    # each level is taken in the model's terms, the common mode plus half the
+    # differential output at that instant.
+    set common [time_mean [slice $times $cm_out $first $last]]
     set overdrive [lmap p $column(outp) v $column(vth) {expr {$p - $v}}]
     foreach edge {rise fall} key {vth_high vth_low} {
         set levels {}
         foreach t [measure::crossings $times $overdrive 0 $edge] {
             if {$t > $first && $t < $last} {
-                lappend levels [interpolate $times $column(vth) $t]
+                lappend levels [expr {$common + 0.5 * [interpolate $times $vo $t]}]
             }
         }
         if {[llength $levels] < 2} {
@@ -187,8 +239,21 @@ proc model::phase_figures {table from to vdd} {
         set threshold($key) [mean $levels]
     }
 
+    # Turns of the ramp, where the lines through the middle of two ramps meet,
+    # each with the line before it. The delay in place runs from outp meeting
+    # a threshold on that line to the turn (proc turn_delay), and holds the
+    # comparator, the buffer, the switches and the integrator's own settling
+    # at the reversal.
+    set turns {}
+    foreach before [lrange $lines 0 end-1] after [lrange $lines 1 end] {
+        lassign $before slope_before intercept_before
+        lassign $after slope_after intercept_after
+        set turn [expr {($intercept_after - $intercept_before) / ($slope_before - $slope_after)}]
+        lappend turns [list $turn $slope_before $intercept_before]
+    }
+
     set figures [dict create \
-        from $from to $to periods [llength $periods] \
+        from $from to $to periods [llength $periods] turns $turns \
         freq_mhz [expr {1e-6 / $period}] \
         period_spread_pct [expr {100 * ([tcl::mathfunc::max {*}$periods] - [tcl::mathfunc::min {*}$periods]) / $period}] \
         slope [expr {($up(slope) - $down(slope)) / 2}] \
@@ -198,12 +263,13 @@ proc model::phase_figures {table from to vdd} {
         vcm_ground [expr {($up(cm_ground) + $down(cm_ground)) / 2}] \
         vcm_out [expr {($up(cm_out) + $down(cm_out)) / 2}] \
         vth_high $threshold(vth_high) vth_low $threshold(vth_low)]
+    # VC1 - VC2 during the ramps, where the quad conducts; at the reversals
+    # the string rings by 15 mV
+    dict set figures dv [expr {($up(dv) + $down(dv)) / 2}]
     foreach key {vth_h vth_l vc1} {
-        dict set figures $key [mean [dict values [slice $times $column($key) {*}$window]]]
+        dict set figures $key [time_mean [slice $times $column($key) {*}$window]]
     }
-    set differences [lmap a $column(vc1) b $column(vc2) {expr {$a - $b}}]
-    dict set figures dv [mean [dict values [slice $times $differences {*}$window]]]
-    dict set figures idd [expr {-[mean [dict values [slice $times $column(idd) {*}$window]]]}]
+    dict set figures idd [expr {-[time_mean [slice $times $column(idd) {*}$window]]}]
 
     # duty cycle of clkout over whole periods
     set rises [measure::crossings $times $column(clock) [expr {$vdd / 2}] rise]
@@ -227,9 +293,12 @@ proc model::phase_figures {table from to vdd} {
 # slope factor, pinch-off voltages and the two conductances per unit
 # capacitance, as in model/telrix_osc.va
 proc model::conductances {parameters vc1 vc2 vcm_in vcm_ground} {
-    variable gamma
-    variable psi0
-    dict with parameters {}
+    variable held
+    set gamma [dict get $held gamma]
+    set psi0 [dict get $held psi0]
+    set vt0 [dict get $held vt0]
+    set theta [dict get $parameters theta]
+    set kp_per_c [dict get $parameters kp_per_c]
     set n1 1.3
     set n2 1.3
     for {set i 0} {$i < 4} {incr i} {
@@ -247,128 +316,304 @@ proc model::conductances {parameters vc1 vc2 vcm_in vcm_ground} {
     return [list $g $gn]
 }
 
-# ramp slope that the model gives at one stretch's levels
-proc model::slope_of {parameters phase} {
-    dict with phase {}
-    lassign [conductances $parameters [dict get $parameters vc1] [expr {[dict get $parameters vc1] - $dv}] $vcm_in $vcm_ground] g gn
-    set a0 [dict get $parameters a0]
-    set wu [dict get $parameters wu]
-    set vos [dict get $parameters vos]
-    return [expr {($g * $vin + $gn * $vos) / (1 + 1.0 / $a0 + $gn / $wu)}]
-}
-
-# kp_per_c that meets the measured slope of one stretch, the others held
-proc model::match_scale {parameters phase} {
-    for {set i 0} {$i < 60} {incr i} {
-        set ratio [expr {[dict get $phase slope] / [slope_of $parameters $phase]}]
-        dict set parameters kp_per_c [expr {[dict get $parameters kp_per_c] * $ratio}]
-        if {abs($ratio - 1) < 1e-10} {
-            return $parameters
+# The string's table at every code and the quad's conductances at every
+# seventh, from the three dc sweeps on the oscillator's own instances, taken
+# as the mrc_core bench takes them: G from the two decision states, g_N from
+# the 10 mV split of the virtual grounds.
+proc model::dc_figures {folder} {
+    foreach name {low high split} count {64 10 10} {
+        set table [measure::read_table [file join $folder dc_$name.txt]]
+        foreach key {vc1 vc2 in1 in2 xint.vg1 xint.vg2 vth_h vth_l} {
+            set column($name,$key) [measure::column $table v(xdut.$key)]
+        }
+        set column($name,i1) [measure::column $table i(vforce_1)]
+        set column($name,i2) [measure::column $table i(vforce_2)]
+        if {[llength $column($name,vc1)] != $count} {
+            error "the dc sweep $name gave [llength $column($name,vc1)] codes, $count are needed"
         }
     }
-    error "the quad's scale does not settle at code 32"
-}
-
-proc model::quad_residual {parameters low middle high} {
-    set parameters [match_scale $parameters $middle]
-    list [expr {[slope_of $parameters $low] / [dict get $low slope] - 1}] \
-         [expr {[slope_of $parameters $high] / [dict get $high slope] - 1}] \
-         $parameters
-}
-
-# Damped Gauss-Newton on theta and the chopped offset, with kp_per_c matched
-# at code 32 on every trial, to bring the model's ramp slope to the measured
-# one at codes 0 and 63. The offset acts through g_n, which is large against
-# g at low codes, so it sets the curvature that mobility alone cannot.
-proc model::fit_quad {parameters phases} {
-    lassign $phases low middle high
-    set names {theta vos}
-    set steps {1e-4 1e-6}
-    lassign [quad_residual $parameters $low $middle $high] r0 r1 parameters
-    set cost [expr {$r0 ** 2 + $r1 ** 2}]
-    set damping 1e-3
-    for {set iteration 0} {$iteration < 60 && $cost > 1e-14} {incr iteration} {
-        set columns {}
-        foreach name $names step $steps {
-            set trial $parameters
-            dict set trial $name [expr {[dict get $parameters $name] + $step}]
-            lassign [quad_residual $trial $low $middle $high] t0 t1
-            lappend columns [list [expr {($t0 - $r0) / $step}] [expr {($t1 - $r1) / $step}]]
-        }
-        lassign $columns ct cv
-        lassign $ct j00 j10
-        lassign $cv j01 j11
-        set a00 [expr {$j00 * $j00 + $j10 * $j10}]
-        set a11 [expr {$j01 * $j01 + $j11 * $j11}]
-        set a01 [expr {$j00 * $j01 + $j10 * $j11}]
-        set b0 [expr {-($j00 * $r0 + $j10 * $r1)}]
-        set b1 [expr {-($j01 * $r0 + $j11 * $r1)}]
-        set improved 0
-        while {$damping < 1e8} {
-            set d00 [expr {$a00 * (1 + $damping)}]
-            set d11 [expr {$a11 * (1 + $damping)}]
-            set det [expr {$d00 * $d11 - $a01 * $a01}]
-            set trial $parameters
-            dict set trial theta [expr {min(3.0, max(0.0, [dict get $parameters theta] + ($b0 * $d11 - $b1 * $a01) / $det))}]
-            dict set trial vos [expr {min(5e-3, max(-5e-3, [dict get $parameters vos] + ($b1 * $d00 - $b0 * $a01) / $det))}]
-            lassign [quad_residual $trial $low $middle $high] t0 t1 trial
-            set trial_cost [expr {$t0 ** 2 + $t1 ** 2}]
-            if {$trial_cost < $cost} {
-                set parameters $trial
-                set r0 $t0
-                set r1 $t1
-                set improved [expr {$cost - $trial_cost > 1e-6 * $cost}]
-                set cost $trial_cost
-                set damping [expr {$damping / 10}]
+    set result {}
+    for {set code 0} {$code < 64} {incr code} {
+        set point [dict create code $code]
+        foreach name {low high split} index [list $code [expr {$code / 7}] [expr {$code / 7}]] {
+            if {$name ne "low" && $code % 7} {
                 break
             }
-            set damping [expr {$damping * 10}]
+            foreach key [array names column $name,*] {
+                set value([lindex [split $key ,] 1]) [lindex $column($key) $index]
+            }
+            set current($name) [expr {$value(i1) - $value(i2)}]
+            set vin($name) [expr {$value(in1) - $value(in2)}]
+            set ground($name) [expr {$value(xint.vg1) - $value(xint.vg2)}]
+            if {$name eq "low"} {
+                dict set point vc1 $value(vc1)
+                dict set point dv [expr {$value(vc1) - $value(vc2)}]
+                dict set point vin [expr {abs($vin(low))}]
+                dict set point vcm_in [expr {($value(in1) + $value(in2)) / 2}]
+                dict set point vcm_ground [expr {($value(xint.vg1) + $value(xint.vg2)) / 2}]
+                dict set point vth_high $value(vth_h)
+                dict set point vth_low $value(vth_l)
+            }
         }
-        if {!$improved} {
+        if {$code % 7 == 0} {
+            if {abs($vin(low) - $vin(high)) < 0.1 || abs($ground(split) - $ground(high)) < 1e-3} {
+                error "the dc sweeps at code $code did not reverse the reference or split the grounds"
+            }
+            set g [expr {($current(low) - $current(high)) / ($vin(low) - $vin(high))}]
+            dict set point g $g
+            dict set point gn [expr {($g * ($vin(split) - $vin(high)) - ($current(split) - $current(high))) / ($ground(split) - $ground(high))}]
+        }
+        lappend result $point
+    }
+    return $result
+}
+
+proc model::solve2 {a00 a01 a11 b0 b1} {
+    set det [expr {$a00 * $a11 - $a01 * $a01}]
+    if {$det == 0} {
+        error "singular normal equations"
+    }
+    list [expr {($b0 * $a11 - $b1 * $a01) / $det}] [expr {($b1 * $a00 - $b0 * $a01) / $det}]
+}
+
+# Gauss-Newton on two parameters of a relative residual vector, each
+# parameter kept within its range; the fit fails on a parameter at its bound
+# or a residual above 0.5%.
+proc model::least_squares {residuals parameters names ranges what} {
+    set r [{*}$residuals $parameters]
+    for {set iteration 0} {$iteration < 50} {incr iteration} {
+        set columns {}
+        foreach name $names {
+            set value [dict get $parameters $name]
+            set step [expr {abs($value) * 1e-5 + 1e-9}]
+            set trial $parameters
+            dict set trial $name [expr {$value + $step}]
+            lappend columns [lmap a [{*}$residuals $trial] b $r {expr {($a - $b) / $step}}]
+        }
+        lassign $columns x y
+        set sums [lmap pair {{x x} {x y} {y y}} {
+            tcl::mathop::+ {*}[lmap a [set [lindex $pair 0]] b [set [lindex $pair 1]] {expr {$a * $b}}]
+        }]
+        set b0 [expr {-[tcl::mathop::+ {*}[lmap a $x e $r {expr {$a * $e}}]]}]
+        set b1 [expr {-[tcl::mathop::+ {*}[lmap a $y e $r {expr {$a * $e}}]]}]
+        set cost [tcl::mathop::+ {*}[lmap e $r {expr {$e * $e}}]]
+        set factor 1.0
+        while {$factor > 1e-4} {
+            set trial $parameters
+            foreach name $names step [solve2 {*}$sums $b0 $b1] range $ranges {
+                lassign $range low high
+                dict set trial $name [expr {min($high, max($low, [dict get $parameters $name] + $factor * $step))}]
+            }
+            set moved [{*}$residuals $trial]
+            if {[tcl::mathop::+ {*}[lmap e $moved {expr {$e * $e}}]] <= $cost} {
+                break
+            }
+            set factor [expr {$factor / 4}]
+        }
+        set parameters $trial
+        set r $moved
+        if {$cost - [tcl::mathop::+ {*}[lmap e $r {expr {$e * $e}}]] < 1e-14} {
             break
         }
     }
-    dict set parameters fit_error_code0_pct [expr {100 * $r0}]
-    dict set parameters fit_error_code63_pct [expr {100 * $r1}]
-    return $parameters
+    foreach name $names range $ranges {
+        if {[dict get $parameters $name] in $range} {
+            error "$what: $name sits on its bound [dict get $parameters $name]"
+        }
+    }
+    set worst [tcl::mathfunc::max {*}[lmap e $r {expr {abs($e)}}]]
+    if {$worst > 5e-3} {
+        error "$what: a residual of [format %.3f [expr {100 * $worst}]]% exceeds 0.5%"
+    }
+    return [list $parameters [expr {100 * $worst}]]
 }
 
-# Parameters from the three stretches (codes 0, 32 and 63, keyed by code) and
-# the code table. The ota's unity-gain frequency and chopped offset come from
-# the virtual grounds, whose error is slope / wu - vos during each ramp. Its
-# gain is held at 2000 (66 dB, against 66.5 to 68.1 dB on the ota_fd bench at
-# the four corners): along one ramp the error moves by 50 uV for it, which the
-# ramp's own curvature hides, and it moves the frequency by less than 0.05%.
-proc model::fit {phases table start_time} {
-    set codes [lsort -integer [dict keys $phases]]
-    set slopes [lmap code $codes {dict get $phases $code slope}]
-    set errors [lmap code $codes {dict get $phases $code vx}]
-    lassign [line_fit $slopes $errors] inverse_wu intercept
+# the quad's scale and mobility factor from G at every seventh code of the dc
+# sweeps; kp_per_c holds siemens per square volt until the capacitance is known
+proc model::fit_quad {dc} {
+    set measured [lmap point $dc {expr {[dict exists $point g] ? $point : [continue]}}]
+    set residuals [list apply {{measured parameters} {
+        lmap point $measured {
+            dict with point {}
+            expr {[lindex [model::conductances $parameters $vc1 [expr {$vc1 - $dv}] $vcm_in $vcm_ground] 0] / $g - 1}
+        }
+    }} $measured]
+    least_squares $residuals {kp_per_c 2e-4 theta 0.3} {kp_per_c theta} {{1e-6 1e-2} {0.0 3.0}} "quad fit to the dc conductances"
+}
+
+# The delay in place that the model gives, in its own equations: the ramp
+# y = ramp + error is driven by g vin state less gn error, the ota's error
+# follows the ramp's slope over wu, the decision comes once outp has passed
+# the threshold by the overdrive, the lag follows it, and the threshold and
+# the reference follow the state. Integrated by fourth-order Runge-Kutta
+# from a settled rising ramp through one reversal, with the delay taken
+# where the lines before the turn and through the middle of the next ramp
+# meet, as on the transistors.
+proc model::delay_of {tau overdrive turn} {
+    variable decision_width
+    dict with turn {}
+    set width $decision_width
+    set slope [expr {($g * $vin + $gn * $vos) / (1 + $gn / $wu)}]
+    set derivative {{tau overdrive width g gn vin wu vos span ramp y lag} {
+        set state [expr {tanh($lag / 0.1)}]
+        set threshold [expr {$span * ($state - 1)}]
+        set rate [expr {$wu * ($y - $ramp + $state * $vos)}]
+        list $rate [expr {$g * $vin * $state - $gn * ($y - $ramp)}] \
+            [expr {(-tanh((0.5 * $ramp - 0.5 * $threshold - $state * $overdrive) / $width) - $lag) / $tau}]
+    }}
+    set constants [list $tau $overdrive $width $g $gn $vin $wu $vos $span]
+    set h [expr {min($tau, 1 / $wu, 2 * $width / $slope) / 20}]
+    set t [expr {-32 * $width / $slope}]
+    set ramp [expr {$slope * $t}]
+    set y [expr {$ramp + $slope / $wu - $vos}]
+    set lag [expr {tanh(16)}]
+    set stop [expr {20 * $tau + 20 / $wu + 40 * ($overdrive + $width) / $slope + 2 * $span / $slope}]
+    set last {}
+    while {0.5 * $ramp > -0.5 * $span} {
+        if {$t > $stop} {
+            error "the model's ramp has not turned within [format %.3g $stop] s"
+        }
+        lassign [apply $derivative {*}$constants $ramp $y $lag] a1 b1 c1
+        lassign [apply $derivative {*}$constants [expr {$ramp + $h * $a1 / 2}] [expr {$y + $h * $b1 / 2}] [expr {$lag + $h * $c1 / 2}]] a2 b2 c2
+        lassign [apply $derivative {*}$constants [expr {$ramp + $h * $a2 / 2}] [expr {$y + $h * $b2 / 2}] [expr {$lag + $h * $c2 / 2}]] a3 b3 c3
+        lassign [apply $derivative {*}$constants [expr {$ramp + $h * $a3}] [expr {$y + $h * $b3}] [expr {$lag + $h * $c3}]] a4 b4 c4
+        set ramp [expr {$ramp + $h * ($a1 + 2 * $a2 + 2 * $a3 + $a4) / 6}]
+        set y [expr {$y + $h * ($b1 + 2 * $b2 + 2 * $b3 + $b4) / 6}]
+        set lag [expr {$lag + $h * ($c1 + 2 * $c2 + 2 * $c3 + $c4) / 6}]
+        set t [expr {$t + $h}]
+        set last $a4
+    }
+    if {$lag > -0.9 || abs($last / $slope + 1) > 0.01} {
+        error "the model's ramp has not settled halfway down its next ramp"
+    }
+    # the rising line is slope * t; the falling one passes the midpoint
+    return [expr {($ramp - $last * $t) / ($slope - $last)}]
+}
+
+# lag and overdrive of the comparator that meet the delays in place at codes
+# 0 and 63, each at its own conductances and reference
+proc model::fit_comparator {turns measured} {
+    set residuals [list apply {{turns measured parameters} {
+        lmap turn $turns delay $measured {
+            expr {[model::delay_of [dict get $parameters tau_comparator] [dict get $parameters v_overdrive] $turn] / $delay - 1}
+        }
+    }} $turns $measured]
+    set start [dict create tau_comparator [expr {0.5 * [lindex $measured 1] / log(2)}] v_overdrive 0.5e-3]
+    least_squares $residuals $start {tau_comparator v_overdrive} {{0.1e-9 50e-9} {0.0 20e-3}} "comparator fit to the delays in place"
+}
+
+# Parameters from block figures: the quad and the string from the dc sweeps,
+# and from the running oscillator at codes 0 and 63 alone the virtual
+# grounds' error (the ota's unity-gain frequency and chopped offset), the
+# capacitance that the ramp slope gives, the thresholds, the applied
+# reference and the comparator's delay. No period enters the fit.
+proc model::fit {dc phases start_time} {
+    lassign [fit_quad $dc] quad quad_residual
+    set low [dict get $phases 0]
+    set high [dict get $phases 63]
+    set inverse_wu [expr {([dict get $high vx] - [dict get $low vx]) / ([dict get $high slope] - [dict get $low slope])}]
     if {$inverse_wu <= 0} {
-        error "the virtual-ground error does not grow with the ramp slope ([join [lmap s $slopes e $errors {format {%.3g V/s %.3g V} $s $e}] {, }])"
+        error "the virtual-ground error does not grow with the ramp slope"
     }
-    set middle [dict get $phases 32]
-    set parameters [dict create \
-        vc1 [mean [lmap code $codes {dict get $phases $code vc1}]] \
-        wu [expr {1.0 / $inverse_wu}] vos [expr {-$intercept}] a0 2000.0 \
-        kp_per_c 6.5e7 theta 0.2 vt0 [set model::vt0] \
-        vin [dict get $middle vin] \
-        vth_high [dict get $middle vth_high] vth_low [dict get $middle vth_low] \
-        vcm_out [dict get $middle vcm_out] vcm_in [dict get $middle vcm_in] \
-        vcm_ground [dict get $middle vcm_ground] \
-        t_start $start_time idd [dict get $middle idd] \
-        tau_comparator 3e-9 v_overdrive 1e-3]
-    set parameters [fit_quad $parameters [lmap code $codes {dict get $phases $code}]]
-    dict set parameters fit_vos_ground [expr {-$intercept}]
-    if {[llength $table] != 64} {
-        error "the code table holds [llength $table] entries, 64 are needed"
+    set wu [expr {1.0 / $inverse_wu}]
+    set vos [expr {[dict get $low slope] * $inverse_wu - [dict get $low vx]}]
+    set a0 2000.0
+
+    # the integrating capacitance from the charge balance at each code
+    set capacitance {}
+    foreach code {0 63} {
+        set phase [dict get $phases $code]
+        dict with phase {
+            lassign [conductances $quad $vc1 [expr {$vc1 - $dv}] $vcm_in $vcm_ground] g gn
+            lappend capacitance [expr {($g * $vin - $gn * $vx) / ($slope * (1 + 1 / $a0))}]
+        }
     }
+    set c [mean $capacitance]
+    set c_spread [expr {100 * ([lindex $capacitance 0] / [lindex $capacitance 1] - 1)}]
+    if {abs($c_spread) > 0.5} {
+        error "the capacitance from the ramp at code 0 differs by [format %.3f $c_spread]% from that at code 63"
+    }
+
+    set thresholds [list [mean [lmap p [list $low $high] {dict get $p vth_high}]] [mean [lmap p [list $low $high] {dict get $p vth_low}]]]
+    set reversals {}
+    foreach phase [list $low $high] {
+        dict with phase {
+            lassign [conductances $quad $vc1 [expr {$vc1 - $dv}] $vcm_in $vcm_ground] g gn
+        }
+        lappend reversals [dict create g [expr {$g / $c}] gn [expr {$gn / $c}] vin [dict get $phase vin] \
+            wu $wu vos $vos span [expr {[lindex $thresholds 0] - [lindex $thresholds 1]}]]
+    }
+    set delays [lmap phase [list $low $high] {turn_delay $phase {*}$thresholds}]
+    lassign [fit_comparator $reversals $delays] comparator comparator_residual
+    set parameters [dict merge $comparator [dict create \
+        vc1 [mean [lmap p [list $low $high] {dict get $p vc1}]] \
+        wu $wu vos $vos a0 $a0 \
+        kp_per_c [expr {[dict get $quad kp_per_c] / $c}] theta [dict get $quad theta] \
+        vin [mean [lmap p [list $low $high] {dict get $p vin}]] \
+        vth_high [lindex $thresholds 0] vth_low [lindex $thresholds 1] \
+        vcm_out [mean [lmap p [list $low $high] {dict get $p vcm_out}]] \
+        vcm_in [mean [lmap p [list $low $high] {dict get $p vcm_in}]] \
+        vcm_ground [mean [lmap p [list $low $high] {dict get $p vcm_ground}]] \
+        t_start $start_time idd [mean [lmap p [list $low $high] {dict get $p idd}]] \
+        fit_capacitance $c fit_capacitance_spread_pct $c_spread \
+        fit_quad_residual_pct $quad_residual fit_comparator_residual_pct $comparator_residual]]
+
     set code 0
-    foreach dv $table {
-        dict set parameters dv_$code $dv
+    foreach point $dc {
+        dict set parameters dv_$code [dict get $point dv]
         incr code
     }
     return $parameters
+}
+
+# Parameters for the sweep from block figures alone, with no oscillator
+# running: the quad and the string from the dc sweeps, the capacitance from
+# their ac analysis, the ota's unity-gain frequency, offset and output
+# common mode from the ota_fd bench, the thresholds from the comp bench, and
+# the comparator's lag from the comp and outbuf benches' delays, from a
+# threshold crossing to Q. The switches and the integrator's settling at the
+# reversal are left out of that delay.
+proc model::fit_blocks {dc capacitance blocks} {
+    lassign [fit_quad $dc] quad quad_residual
+    set middle [lindex $dc 32]
+    set delay [expr {1e-9 * ([dict get $blocks delay_rise_ns] + [dict get $blocks delay_fall_ns] \
+        + [dict get $blocks q_delay_rise_ns] + [dict get $blocks q_delay_fall_ns]) / 2}]
+    if {$delay <= 0} {
+        error "the comp and outbuf benches gave a delay of $delay s"
+    }
+    set parameters [dict create \
+        vc1 [dict get $middle vc1] wu [expr {2 * acos(-1) * 1e6 * [dict get $blocks ugb_q0_mhz]}] \
+        vos [expr {1e-3 * [dict get $blocks offset_chopped_mv]}] a0 2000.0 \
+        kp_per_c [expr {[dict get $quad kp_per_c] / $capacitance}] theta [dict get $quad theta] \
+        vin [dict get $middle vin] vth_high [dict get $blocks vth_high_v] vth_low [dict get $blocks vth_low_v] \
+        vcm_out [dict get $blocks out_cm_q0_v] vcm_in [dict get $middle vcm_in] \
+        vcm_ground [dict get $middle vcm_ground] \
+        tau_comparator [expr {$delay / log(2)}] v_overdrive 0.0 \
+        fit_capacitance $capacitance fit_quad_residual_pct $quad_residual]
+    set code 0
+    foreach point $dc {
+        dict set parameters dv_$code [dict get $point dv]
+        incr code
+    }
+    return $parameters
+}
+
+# the transistors resumed at the code that the search chose, at every point
+# of the stretch (time and code level pairs)
+proc model::check_resumed_code {levels code} {
+    foreach {t level} $levels {
+        if {abs($level - $code) > 0.01} {
+            error "the transistors ran at code [format %.3f $level] at [format %.4g $t] s, the search chose $code"
+        }
+    }
+}
+
+# the fit and the transistor run share one mismatch draw: VC1 - VC2 at the
+# chosen code agrees within 1 mV between the dc table and the running ramps
+proc model::check_draw {fitted_mv running_mv} {
+    if {abs($fitted_mv - $running_mv) > 1.0} {
+        error "VC1 - VC2 at the chosen code is [format %.3f $running_mv] mV in the transistors against [format %.3f $fitted_mv] mV in the fit"
+    }
 }
 
 # figures of the fit itself (fit_*) are no parameters of the model
@@ -420,14 +665,16 @@ proc model::instance {suffix code vdd enable card_name} {
 }
 
 proc model::run_ngspice {deck log} {
-    if {[catch {exec ngspice -b $deck >& $log} message]} {
-        if {![file exists $log]} {
-            error "ngspice did not run: $message"
-        }
+    set status [catch {exec ngspice -b $deck >& $log} message]
+    if {![file exists $log]} {
+        error "ngspice did not run: $message"
     }
     set chan [open $log r]
     set text [read $chan]
     close $chan
+    if {$status} {
+        error "ngspice exited with an error on $deck (log $log)"
+    }
     foreach line [split $text \n] {
         if {[regexp -nocase {^\s*error} $line] || [regexp {simulation\(s\) aborted} $line]} {
             error "ngspice failed on $deck: $line (log $log)"
@@ -473,88 +720,4 @@ proc model::frequencies {folder osdi parameters codes stop tag vdd} {
         dict set result $code [expr {5e-6 / ($value(last) - $value(first))}]
     }
     return $result
-}
-
-# Damped Gauss-Newton on the logarithms of the comparator's lag and overdrive
-# so that the model's period meets the transistors' at codes 0, 32 and 63.
-# Each trial runs the model at the three codes in one transient. The period
-# moves little and unevenly with the overdrive, so the lag is first set by
-# secant steps at code 32 and the derivatives are taken over 10% steps.
-proc model::fit_comparator {folder osdi parameters measured stop vdd} {
-    set codes [lsort -integer [dict keys $measured]]
-    set names {tau_comparator v_overdrive}
-    set residual_of {{folder osdi parameters codes measured stop vdd tag} {
-        set model [model::frequencies $folder $osdi $parameters $codes $stop $tag $vdd]
-        lmap code $codes {expr {log([dict get $measured $code] / [dict get $model $code])}}
-    }}
-    # start from the lag that meets code 32 alone, by secant steps
-    set middle [lsearch -exact $codes 32]
-    set tau_a [dict get $parameters tau_comparator]
-    set r_a [lindex [apply $residual_of $folder $osdi $parameters $codes $measured $stop $vdd comparator_fit] $middle]
-    set tau_b [expr {$tau_a * 1.3}]
-    for {set i 0} {$i < 8 && abs($r_a) > 1e-4} {incr i} {
-        set trial $parameters
-        dict set trial tau_comparator $tau_b
-        set r_b [lindex [apply $residual_of $folder $osdi $trial $codes $measured $stop $vdd comparator_fit] $middle]
-        if {$r_b == $r_a} {
-            break
-        }
-        set tau_next [expr {$tau_b - $r_b * ($tau_b - $tau_a) / ($r_b - $r_a)}]
-        set tau_next [expr {min(50e-9, max(0.1e-9, $tau_next))}]
-        set tau_a $tau_b
-        set r_a $r_b
-        set tau_b $tau_next
-    }
-    dict set parameters tau_comparator $tau_a
-
-    set residual [apply $residual_of $folder $osdi $parameters $codes $measured $stop $vdd comparator_fit]
-    set cost [tcl::mathop::+ {*}[lmap r $residual {expr {$r ** 2}}]]
-    set damping 1e-2
-    for {set iteration 0} {$iteration < 12 && $cost > 1e-10} {incr iteration} {
-        set jacobian {}
-        foreach name $names {
-            set trial $parameters
-            dict set trial $name [expr {[dict get $parameters $name] * exp(0.1)}]
-            set moved [apply $residual_of $folder $osdi $trial $codes $measured $stop $vdd comparator_fit]
-            lappend jacobian [lmap m $moved r $residual {expr {($m - $r) / 0.1}}]
-        }
-        lassign $jacobian ja jb
-        set a00 0.0; set a01 0.0; set a11 0.0; set b0 0.0; set b1 0.0
-        foreach x $ja y $jb r $residual {
-            set a00 [expr {$a00 + $x * $x}]
-            set a01 [expr {$a01 + $x * $y}]
-            set a11 [expr {$a11 + $y * $y}]
-            set b0 [expr {$b0 - $x * $r}]
-            set b1 [expr {$b1 - $y * $r}]
-        }
-        set improved 0
-        while {$damping < 1e6} {
-            set d00 [expr {$a00 * (1 + $damping) + 1e-12}]
-            set d11 [expr {$a11 * (1 + $damping) + 1e-12}]
-            set det [expr {$d00 * $d11 - $a01 * $a01}]
-            set step_a [expr {max(-1.0, min(1.0, ($b0 * $d11 - $b1 * $a01) / $det))}]
-            set step_b [expr {max(-1.0, min(1.0, ($b1 * $d00 - $b0 * $a01) / $det))}]
-            set trial $parameters
-            dict set trial tau_comparator [expr {min(50e-9, max(0.1e-9, [dict get $parameters tau_comparator] * exp($step_a)))}]
-            dict set trial v_overdrive [expr {min(50e-3, max(0.05e-3, [dict get $parameters v_overdrive] * exp($step_b)))}]
-            set moved [apply $residual_of $folder $osdi $trial $codes $measured $stop $vdd comparator_fit]
-            set trial_cost [tcl::mathop::+ {*}[lmap r $moved {expr {$r ** 2}}]]
-            if {$trial_cost < $cost} {
-                set improved [expr {$cost - $trial_cost > 1e-3 * $cost}]
-                set parameters $trial
-                set residual $moved
-                set cost $trial_cost
-                set damping [expr {$damping / 10}]
-                break
-            }
-            set damping [expr {$damping * 10}]
-        }
-        if {!$improved} {
-            break
-        }
-    }
-    foreach code $codes r $residual {
-        dict set parameters fit_error_freq_code${code}_pct [expr {100 * (exp(-$r) - 1)}]
-    }
-    return $parameters
 }

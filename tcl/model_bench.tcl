@@ -7,23 +7,27 @@ proc fail {message} {
     exit 1
 }
 
-# Stretches of the transistor run, each long enough for three periods at the
-# slowest corner (3.5 MHz at code 0, ss_hot). The string settles with about
-# 150 ns after a code step, so each stretch starts 0.8 us after its step (0.7
-# us on the way down to code 0). The first starts at 2 us, when VC1 - VC2 at
-# ss_hot has come back within 0.3% from its overshoot at enable.
-set schedule {
-    63 {2.0e-6 2.5e-6}
-    32 {3.3e-6 4.0e-6}
-    0  {4.7e-6 5.7e-6}
+# Stretches of the transistor run, code, step time and window (s). Each
+# window holds three periods or more at the slowest corner (3.5 MHz at code 0,
+# ss_hot) and starts 0.7 us after its step, when the string has settled. The
+# first starts at 2 us, when VC1 - VC2 at ss_hot has come back within 0.3% of
+# its overshoot at enable. The model is fitted at codes 63 and 0 alone, and
+# codes 16, 32 and 48 are predictions.
+set fit_schedule {
+    63 0      {2.0e-6 2.5e-6}
+    0  2.5e-6 {3.2e-6 4.2e-6}
 }
-set code_steps {2.5e-6 32 4.0e-6 0}
-set fit_end 5.7e-6
-set chosen_window {6.5e-6 7.2e-6}
+set agree_schedule {
+    16 4.2e-6 {4.9e-6 5.7e-6}
+    32 5.7e-6 {6.4e-6 7.0e-6}
+    48 7.0e-6 {7.7e-6 8.2e-6}
+}
+set fit_end 4.2e-6
+set chosen_window {4.9e-6 5.7e-6}
 set enable_time 100e-9
 
-# the model's start at the three codes, run long enough for five periods
-# after 0.5 us at 3 MHz
+# the model's start at each code, run long enough for five periods after
+# 0.5 us at 3 MHz
 set model_stop 2.5e-6
 
 proc environment {name} {
@@ -61,15 +65,21 @@ proc load_cell {folder} {
     return $path
 }
 
-# The transistor run: a dc sweep of the code with EN held high gives the
-# string's table, then one transient visits codes 63, 32 and 0 and, for the
-# trim bench, pauses while the model search picks the code it ends at.
-# Tie the decision and the integrator outputs down for the sweep only. Left
-# free, the loop has no static state that Newton finds, and the sweep fell
-# back to a transient operating point that ran for minutes.
-proc transistor_deck {folder vdd with_trim} {
-    global code_steps fit_end chosen_window
+# The transistor run. Three dc sweeps of the code with EN held high give the
+# string's table and the quad's conductances on the oscillator's own
+# instances: the virtual grounds are forced to 0.35 V, the decision is held
+# low over every code and then high over every seventh, and the last sweep
+# splits the grounds by 10 mV. The
+# transient then visits the codes of the schedule and, for the trim bench,
+# pauses while the model search picks the code it ends at.
+# Tie the decision and the integrator outputs down for the sweeps only. Left
+# free, the loop has no static state that Newton finds, and a sweep fell back
+# to a transient operating point that ran for minutes.
+proc transistor_deck {folder vdd mode} {
+    global fit_schedule agree_schedule fit_end chosen_window
     set probes [join $model::probes]
+    set statics [join $model::statics]
+    set ties {rhold_decision rhold_outp rhold_outn rforce_1 rforce_2}
     set lines [list "telrix whole oscillator for the model fit" \
         ".include [environment SIGNOFF_HEADER]" \
         ".include [environment SIGNOFF_NETLIST]" \
@@ -78,100 +88,100 @@ proc transistor_deck {folder vdd with_trim} {
         ".include [file join $model::root spice telrix_osc.spice]" \
         ".include [file join $model::root benches fixture.spice]" \
         ".param code=63 en_initial=0 t_disable=1" \
-        "rhold_decision xdut.decision 0 1e15" \
-        "vhold_out hold_out 0 0.35" \
-        "rhold_outp xdut.outp hold_out 1e15" \
-        "rhold_outn xdut.outn hold_out 1e15" \
+        "vhold_decision hold_decision 0 0" \
+        "rhold_decision xdut.decision hold_decision 1e15" \
+        "vhold_outp hold_outp 0 dc 0.35 ac 0.5" \
+        "vhold_outn hold_outn 0 dc 0.35 ac 0.5 180" \
+        "rhold_outp xdut.outp hold_outp 1e15" \
+        "rhold_outn xdut.outn hold_outn 1e15" \
+        "vforce_1 force_1 0 0.35" \
+        "vforce_2 force_2 0 0.35" \
+        "rforce_1 xdut.xint.vg1 force_1 1e15" \
+        "rforce_2 xdut.xint.vg2 force_2 1e15" \
         ".control" \
         "set num_threads=1" \
-        "save $probes" \
-        "alter venable_hold dc = $vdd" \
-        "alter rhold_decision = 1" \
-        "alter rhold_outp = 1" \
-        "alter rhold_outn = 1"]
-    lappend lines \
-        "dc vcode 0 63 1" \
+        "save $probes $statics v(code_level)" \
         "set wr_singlescale" \
         "set wr_vecnames" \
-        "wrdata [file join $folder dac.txt] v(xdut.vc1) v(xdut.vc2)" \
-        "alter venable_hold dc = 0" \
-        "alter rhold_decision = 1e15" \
-        "alter rhold_outp = 1e15" \
-        "alter rhold_outn = 1e15"
+        "alter venable_hold dc = $vdd"]
+    foreach tie $ties {
+        lappend lines "alter $tie = 1"
+    }
+    foreach {name decision split step} [list low 0 0 1 high $vdd 0 7 split $vdd 0.005 7] {
+        lappend lines \
+            "alter vhold_decision dc = $decision" \
+            "alter vforce_1 dc = [expr {0.35 + $split}]" \
+            "alter vforce_2 dc = [expr {0.35 - $split}]" \
+            "dc vcode 0 63 $step" \
+            "wrdata [file join $folder dc_$name.txt] $statics"
+    }
+    # integrating capacitance of each side at code 32, from the current that
+    # a differential output swing drives into the held virtual grounds
+    lappend lines "alter vcode dc = 32" "ac lin 1 1meg 1meg" \
+        "let capacitance = abs(imag(i(vforce_1) - i(vforce_2))) / (2 * pi * 1e6)" \
+        "print capacitance" "alter vcode dc = 63"
+    lappend lines "alter venable_hold dc = 0" "alter vhold_decision dc = 0" \
+        "alter vforce_1 dc = 0.35" "alter vforce_2 dc = 0.35"
+    foreach tie $ties {
+        lappend lines "alter $tie = 1e15"
+    }
+    if {$mode eq "dc"} {
+        lappend lines ".endc" ".end"
+        set deck [file join $folder transistor.sp]
+        write_file $deck "[join $lines \n]\n"
+        return $deck
+    }
+
     # ngspice warns that these pauses lie before the dc sweep's last value
     # and drops their breakpoints, but keeps the pauses, which then fall on
     # the first time point past each one.
-    set stops [dict keys $code_steps]
-    if {$with_trim} {
-        lappend stops $fit_end
-        set stop_time [lindex $chosen_window 1]
-    } else {
-        set stop_time $fit_end
+    set steps {}
+    foreach {code step window} $fit_schedule {
+        if {$step > 0} {
+            lappend steps $step $code
+        }
     }
-    foreach t $stops {
+    if {$mode eq "agree"} {
+        foreach {code step window} $agree_schedule {
+            lappend steps $step $code
+        }
+        set stop_time [lindex $window 1]
+    } else {
+        lappend steps $fit_end chosen
+        set stop_time [lindex $chosen_window 1]
+    }
+    foreach {t code} $steps {
         lappend lines "stop when time = $t"
     }
     lappend lines "tran 1n $stop_time 0 5n"
-    foreach {t code} $code_steps {
-        lappend lines "alter vcode dc = $code" "resume"
+    foreach {t code} $steps {
+        if {$code eq "chosen"} {
+            lappend lines \
+                "wrdata [file join $folder fit.txt] $probes" \
+                "shell tclsh [file join $model::root tcl model_bench.tcl] choose $folder $vdd" \
+                "load [file join $folder choice.raw]" \
+                "let chosen = mean(code)" \
+                "echo chosen code \$&chosen" \
+                "alter vcode dc = \$&chosen" \
+                "setplot tran1"
+        } else {
+            lappend lines "alter vcode dc = $code"
+        }
+        lappend lines "resume"
     }
-    lappend lines "wrdata [file join $folder fit.txt] $probes"
-    if {$with_trim} {
-        lappend lines \
-            "shell tclsh [file join $model::root tcl model_bench.tcl] choose $folder $vdd" \
-            "load [file join $folder choice.raw]" \
-            "let chosen = mean(code)" \
-            "echo chosen code \$&chosen" \
-            "alter vcode dc = \$&chosen" \
-            "setplot tran1" \
-            "resume" \
-            "wrdata [file join $folder tran.txt] $probes"
-    }
-    lappend lines ".endc" ".end"
+    lappend lines "wrdata [file join $folder tran.txt] $probes v(code_level)" ".endc" ".end"
     set deck [file join $folder transistor.sp]
     write_file $deck "[join $lines \n]\n"
     return $deck
 }
 
-proc read_code_table {folder} {
-    set table [measure::read_table [file join $folder dac.txt]]
-    set vc1 [measure::column $table v(xdut.vc1)]
-    set vc2 [measure::column $table v(xdut.vc2)]
-    if {[llength $vc1] != 64} {
-        fail "the dc sweep of the code gave [llength $vc1] points, 64 are needed"
-    }
-    return [lmap a $vc1 b $vc2 {expr {$a - $b}}]
-}
-
-proc fit_phases {folder vdd} {
-    global schedule
-    set table [measure::read_table [file join $folder fit.txt] -resumed]
+# stretches of one schedule in a transistor table
+proc stretches {table schedule vdd} {
     set phases [dict create]
-    foreach {code window} $schedule {
+    foreach {code step window} $schedule {
         dict set phases $code [model::phase_figures $table {*}$window $vdd]
     }
-    return [list $table $phases]
-}
-
-# The running oscillator holds VC1 - VC2 about 3 mV above its dc value. Add
-# the difference seen at codes 0, 32 and 63, interpolated in code, to the dc
-# table, which keeps the string's own steps.
-proc running_table {table phases} {
-    foreach code {0 32 63} {
-        set lift($code) [expr {[dict get $phases $code dv] - [lindex $table $code]}]
-    }
-    set running {}
-    set code 0
-    foreach dv $table {
-        if {$code <= 32} {
-            set lift_here [expr {$lift(0) + ($lift(32) - $lift(0)) * $code / 32.0}]
-        } else {
-            set lift_here [expr {$lift(32) + ($lift(63) - $lift(32)) * ($code - 32) / 31.0}]
-        }
-        lappend running [expr {$dv + $lift_here}]
-        incr code
-    }
-    return $running
+    return $phases
 }
 
 # first CLKOUT edge after EN, less half a period: the model's start timer
@@ -184,19 +194,17 @@ proc start_time {table vdd period} {
     return [expr {[lindex $rises 0] - $enable_time - $period / 2}]
 }
 
-# fit from the transistor run's files, written as a model card and a list of
-# figures
-proc fit_model {folder vdd} {
-    global model_stop
-    lassign [fit_phases $folder $vdd] table phases
-    set codes [running_table [read_code_table $folder] $phases]
+# Fit from the transistor run's files at codes 63 and 0, written as a model
+# card. The table is fit.txt in the paused trim run and tran.txt otherwise.
+proc fit_model {folder vdd file} {
+    global fit_schedule
+    set table [measure::read_table [file join $folder $file] -resumed]
+    set phases [stretches $table $fit_schedule $vdd]
     set period [expr {1e-6 / [dict get $phases 63 freq_mhz]}]
-    set parameters [model::fit $phases $codes [start_time $table $vdd $period]]
+    set parameters [model::fit [model::dc_figures $folder] $phases [start_time $table $vdd $period]]
     set osdi [model::compile $folder]
-    set measured [dict map {code figures} $phases {dict get $figures freq_mhz}]
-    set parameters [model::fit_comparator $folder $osdi $parameters $measured $model_stop $vdd]
     write_file [file join $folder model_card.spice] "[model::card fitted $parameters]\n"
-    return [list $parameters $phases $codes $osdi]
+    return [list $parameters $phases $osdi $table]
 }
 
 set output stdout
@@ -205,18 +213,22 @@ proc figure {name value} {
     puts $::output [format "%s = %.6g" $name $value]
 }
 
-proc print_fit {parameters phases codes} {
-    foreach code {0 32 63} {
+proc print_fit {parameters phases} {
+    foreach code [lsort -integer [dict keys $phases]] {
         set phase [dict get $phases $code]
         figure tran_freq_code${code}_mhz [dict get $phase freq_mhz]
         figure tran_slope_code${code}_v_per_us [expr {1e-6 * [dict get $phase slope]}]
+        figure tran_delay_code${code}_ns [expr {1e9 * [model::turn_delay $phase [dict get $parameters vth_high] [dict get $parameters vth_low]]}]
         figure tran_period_spread_code${code}_pct [dict get $phase period_spread_pct]
         figure tran_dv_code${code}_mv [expr {1e3 * [dict get $phase dv]}]
-        figure model_dv_code${code}_mv [expr {1e3 * [lindex $codes $code]}]
+        figure model_dv_code${code}_mv [expr {1e3 * [dict get $parameters dv_$code]}]
     }
+    figure fit_capacitance_pf [expr {1e12 * [dict get $parameters fit_capacitance]}]
+    figure fit_capacitance_spread_pct [dict get $parameters fit_capacitance_spread_pct]
+    figure fit_quad_residual_pct [dict get $parameters fit_quad_residual_pct]
+    figure fit_comparator_residual_pct [dict get $parameters fit_comparator_residual_pct]
     figure fit_wu_mhz [expr {[dict get $parameters wu] / (2 * acos(-1)) * 1e-6}]
     figure fit_vos_mv [expr {1e3 * [dict get $parameters vos]}]
-    figure fit_vos_ground_mv [expr {1e3 * [dict get $parameters fit_vos_ground]}]
     figure fit_theta_per_v [dict get $parameters theta]
     figure fit_kp_per_c_per_vus [expr {1e-6 * [dict get $parameters kp_per_c]}]
     figure fit_vth_high_v [dict get $parameters vth_high]
@@ -224,26 +236,72 @@ proc print_fit {parameters phases codes} {
     figure fit_tau_comparator_ns [expr {1e9 * [dict get $parameters tau_comparator]}]
     figure fit_v_overdrive_mv [expr {1e3 * [dict get $parameters v_overdrive]}]
     figure fit_t_start_us [expr {1e6 * [dict get $parameters t_start]}]
-    foreach code {0 32 63} {
-        figure fit_freq_error_code${code}_pct [dict get $parameters fit_error_freq_code${code}_pct]
-    }
 }
 
-proc run_transistors {folder vdd with_trim} {
-    set deck [transistor_deck $folder $vdd $with_trim]
+# ngspice reports problems in its log, which the run checks beside its exit
+# status
+proc run_transistors {folder vdd mode} {
+    set deck [transistor_deck $folder $vdd $mode]
     file delete -force [file join $folder choice.raw]
     set text [model::run_ngspice $deck [file join $folder transistor.log]]
     if {[regexp {(?i)(timestep too small|singular matrix|no data read)} $text problem]} {
         fail "the transistor run failed ($problem, log [file join $folder transistor.log])"
     }
-    return $text
+    if {![regexp -line {^capacitance = (\S+)} $text -> capacitance]} {
+        fail "the transistor run printed no capacitance (log [file join $folder transistor.log])"
+    }
+    return $capacitance
 }
 
-# sweep: the model over every code
+# Block benches of the comparator, output buffer and ota at this corner,
+# each run as its own deck on the same netlists; their printed figures
+proc block_figures {folder vdd} {
+    set figures [dict create]
+    foreach cell {comp outbuf ota_fd} {
+        set body [split [read_file [file join $model::root benches cells $cell.sp]] \n]
+        set lines [list [lindex $body 0] \
+            ".include [environment SIGNOFF_HEADER]" \
+            ".include [environment SIGNOFF_NETLIST]" \
+            ".include [load_cell $folder]" {*}[lrange $body 1 end]]
+        set deck [file join $folder block_$cell.sp]
+        write_file $deck [join $lines \n]
+        set text [model::run_ngspice $deck [file join $folder block_$cell.log]]
+        foreach {-> name value} [regexp -all -line -inline {^(\w+)\s+=\s+(\S+)\s*$} $text] {
+            if {[string is double -strict $value]} {
+                dict set figures $name $value
+            }
+        }
+    }
+    foreach name {delay_rise_ns delay_fall_ns vth_high_v vth_low_v q_delay_rise_ns q_delay_fall_ns
+                  ugb_q0_mhz offset_chopped_mv out_cm_q0_v} {
+        if {![dict exists $figures $name]} {
+            fail "the block benches printed no $name (logs [file join $folder block_*.log])"
+        }
+    }
+    return $figures
+}
+
+# model error against the transistors at each code of a stretch list (%)
+proc errors {folder osdi parameters phases vdd tag} {
+    global model_stop
+    set codes [lsort -integer [dict keys $phases]]
+    set model [model::frequencies $folder $osdi $parameters $codes $model_stop $tag $vdd]
+    set result {}
+    foreach code $codes {
+        dict set result $code [expr {100 * ([dict get $model $code] / [dict get $phases $code freq_mhz] - 1)}]
+    }
+    return [list $model $result]
+}
+
+# sweep: the model over every code, from block figures alone
 proc bench_sweep {folder vdd} {
-    run_transistors $folder $vdd 0
-    lassign [fit_model $folder $vdd] parameters phases codes osdi
-    print_fit $parameters $phases $codes
+    set capacitance [run_transistors $folder $vdd dc]
+    set parameters [model::fit_blocks [model::dc_figures $folder] $capacitance [block_figures $folder $vdd]]
+    set osdi [model::compile $folder]
+    figure fit_capacitance_pf [expr {1e12 * $capacitance}]
+    figure fit_quad_residual_pct [dict get $parameters fit_quad_residual_pct]
+    figure fit_wu_mhz [expr {[dict get $parameters wu] / (2 * acos(-1)) * 1e-6}]
+    figure fit_tau_comparator_ns [expr {1e9 * [dict get $parameters tau_comparator]}]
     set all {}
     for {set code 0} {$code < 64} {incr code} {
         lappend all $code
@@ -261,16 +319,25 @@ proc bench_sweep {folder vdd} {
     figure step_min_pct $step_min
 }
 
-# agree: the model against the transistors at code 32
+# agree: the model fitted at codes 63 and 0 against the transistors at codes
+# 16, 32 and 48 of the same run, each a prediction
 proc bench_agree {folder vdd} {
-    run_transistors $folder $vdd 0
-    lassign [fit_model $folder $vdd] parameters phases codes osdi
-    print_fit $parameters $phases $codes
-    set model [dict get [model::frequencies $folder $osdi $parameters {32} 2.5e-6 agree $vdd] 32]
-    set transistors [dict get $phases 32 freq_mhz]
-    figure freq_model_mhz $model
-    figure freq_tran_mhz $transistors
-    figure err_mid_pct [expr {100 * ($model / $transistors - 1)}]
+    global agree_schedule
+    run_transistors $folder $vdd agree
+    lassign [fit_model $folder $vdd tran.txt] parameters phases osdi table
+    print_fit $parameters $phases
+    lassign [errors $folder $osdi $parameters $phases $vdd fitted_codes] model error
+    foreach code {0 63} {
+        figure freq_model_code${code}_mhz [dict get $model $code]
+        figure err_fitted_code${code}_pct [dict get $error $code]
+    }
+    set predicted [stretches $table $agree_schedule $vdd]
+    lassign [errors $folder $osdi $parameters $predicted $vdd predicted_codes] model error
+    foreach code {16 32 48} name {err_code16_pct err_mid_pct err_code48_pct} {
+        figure freq_tran_code${code}_mhz [dict get $predicted $code freq_mhz]
+        figure freq_model_code${code}_mhz [dict get $model $code]
+        figure $name [dict get $error $code]
+    }
 }
 
 # trim: model search inside the paused transistor run, then the transistors
@@ -280,8 +347,11 @@ proc bench_trim {folder vdd} {
     if {[catch {exec tclsh [file join $model::root tcl build_cosim.tcl] [file join $folder cosim] 2>@1} message]} {
         fail "the d_cosim build failed: $message"
     }
-    run_transistors $folder $vdd 1
+    run_transistors $folder $vdd trim
     set choice [read_file [file join $folder choose.log]]
+    if {[regexp -line {^error: (.*)$} $choice -> message]} {
+        fail "the model search failed: $message"
+    }
     if {![regexp -line {^code = (\d+)$} $choice -> code]} {
         fail "the model search wrote no code (log [file join $folder choose.log]):\n$choice"
     }
@@ -291,6 +361,13 @@ proc bench_trim {folder vdd} {
     if {![dict exists $phase duty_pct]} {
         fail "no whole CLKOUT period at the chosen code"
     }
+
+    # the transistors resumed at the code that the search chose
+    set levels [model::slice [measure::scale $table] [measure::column $table v(code_level)] {*}$chosen_window]
+    if {[catch {model::check_resumed_code $levels $code} message]} {
+        fail $message
+    }
+
     set model [model_frequency $choice]
     figure freq_tran_mhz [dict get $phase freq_mhz]
     figure duty_pct [dict get $phase duty_pct]
@@ -298,9 +375,17 @@ proc bench_trim {folder vdd} {
     figure tran_period_spread_chosen_pct [dict get $phase period_spread_pct]
 
     # the same draw in the fit and in the transistor run
-    set codes [running_table [read_code_table $folder] [lindex [fit_phases $folder $vdd] 1]]
-    figure dv_chosen_fit_mv [expr {1e3 * [lindex $codes $code]}]
-    figure dv_chosen_tran_mv [expr {1e3 * [dict get $phase dv]}]
+    set card [read_file [file join $folder model_card.spice]]
+    if {![regexp -line "^\\+ dv_$code=(\\S+)$" $card -> fitted]} {
+        fail "the model card holds no entry for code $code"
+    }
+    set fitted_mv [expr {1e3 * $fitted}]
+    set running_mv [expr {1e3 * [dict get $phase dv]}]
+    figure dv_chosen_fit_mv $fitted_mv
+    figure dv_chosen_tran_mv $running_mv
+    if {[catch {model::check_draw $fitted_mv $running_mv} message]} {
+        fail $message
+    }
 }
 
 proc model_frequency {text} {
@@ -313,8 +398,8 @@ proc model_frequency {text} {
 # Called by the paused transistor run: fit, search with telrix_trim in d_cosim
 # on the fitted model, and leave the code in choice.raw for the run to load.
 proc choose {folder vdd} {
-    lassign [fit_model $folder $vdd] parameters phases codes osdi
-    print_fit $parameters $phases $codes
+    lassign [fit_model $folder $vdd fit.txt] parameters phases osdi table
+    print_fit $parameters $phases
     set library [file join $folder cosim telrix_trim_cosim.so]
     if {![file exists $library]} {
         fail "no d_cosim library $library"

@@ -114,19 +114,73 @@ lassign [model::steps {10 9.9 10.3}] high low
 check steps_falling {$low < 0} $low
 check steps_empty {[fails_with {model::steps {10}} "*two or more*"]}
 
-# the quad fit recovers the parameters that made the slopes
-set truth [dict create vc1 1.5 wu 7e8 vos -1.2e-3 a0 2000.0 kp_per_c 7.1e7 theta 0.31 vt0 $model::vt0]
-set phases {}
-foreach dv {0.11 0.185 0.31} {
-    set phase [dict create dv $dv vin 0.3875 vcm_in 0.35 vcm_ground 0.312]
-    dict set phase slope [model::slope_of $truth $phase]
-    lappend phases $phase
+# the delay in place: outp meets the threshold 3 mV before each turn, so
+# 1.875 ns before it at 1.6 V/us on outp
+set figures [model::phase_figures [synthetic 3.2e6 3.2e6] 0.2e-6 1.9e-6 1.8]
+set delay [model::turn_delay $figures [dict get $figures vth_high] [dict get $figures vth_low]]
+check turn_delay {[near $delay 1.875e-9 2e-11]} $delay
+
+# the dc sweeps give back the quad that made them, and the fit recovers it
+set cases [file join $root tests cases model]
+set dc [model::dc_figures [file join $cases good]]
+lassign [model::conductances {kp_per_c 2.45e-4 theta 0.316} 1.508 [expr {1.508 - 0.1072 * 1.017 ** 14}] 0.3505 0.35] g14 gn14
+check dc_g {[near [dict get [lindex $dc 14] g] $g14 1e-12]} [dict get [lindex $dc 14] g]
+check dc_gn {[near [dict get [lindex $dc 14] gn] $gn14 1e-10]} [dict get [lindex $dc 14] gn]
+check dc_table {[near [dict get [lindex $dc 63] dv] [expr {0.1072 * 1.017 ** 63}] 1e-9] && ![dict exists [lindex $dc 13] g]}
+lassign [model::fit_quad $dc] quad residual
+check quad_theta {[near [dict get $quad theta] 0.316 1e-4]} [dict get $quad theta]
+check quad_scale {[near [dict get $quad kp_per_c] 2.45e-4 1e-8]} [dict get $quad kp_per_c]
+check quad_residual {$residual < 1e-3} $residual
+
+# a broken dc sweep fails
+check dc_truncated {[fails_with {model::dc_figures [file join $cases truncated]} "*truncated*"]}
+check dc_garbled {[fails_with {model::dc_figures [file join $cases garbled]} "*"]}
+check dc_short {[fails_with {model::dc_figures [file join $cases short]} "*63 codes, 64 are needed*"]}
+check dc_missing {[fails_with {model::dc_figures [file join $cases none]} "*no such file*"]}
+check tran_truncated {[fails_with {measure::read_table [file join $cases tran_truncated.txt] -resumed} "*truncated*"]}
+check tran_garbled {[fails_with {measure::read_table [file join $cases tran_garbled.txt] -resumed} "*"]}
+
+# a quad that needs a negative mobility factor sits on its bound, and one
+# point 2% off leaves a residual above 0.5%
+set falling [lmap point $dc {
+    if {[dict exists $point g]} {
+        dict set point g [expr {[dict get $point g] * (1 - 0.3 * [dict get $point dv])}]
+    }
+    set point
+}]
+check quad_bound {[fails_with {model::fit_quad $falling} "*theta sits on its bound*"]}
+set outlier [lreplace $dc 28 28 [dict set [lindex $dc 28] g [expr {1.02 * [dict get [lindex $dc 28] g]}]]]
+check quad_outlier {[fails_with {model::fit_quad $outlier} "*exceeds 0.5%*"]}
+
+# the comparator fit recovers the lag and overdrive that made two delays, at
+# a slow and a fast ramp, in both orders
+set slow [dict create g 6.0e6 gn 7.8e7 vin 0.387 wu 7.3e8 vos 1e-4 span 0.097]
+set fast [dict create g 1.8e7 gn 6.8e7 vin 0.388 wu 7.3e8 vos 1e-4 span 0.097]
+set delays [lmap turn [list $slow $fast] {model::delay_of 5e-9 0.4e-3 $turn}]
+check delay_slower_ramp {[lindex $delays 0] > [lindex $delays 1]} $delays
+foreach order {{0 1} {1 0}} {
+    set turns [lmap i $order {lindex [list $slow $fast] $i}]
+    set measured [lmap i $order {lindex $delays $i}]
+    lassign [model::fit_comparator $turns $measured] comparator
+    check comparator_tau_$order {[near [dict get $comparator tau_comparator] 5e-9 1e-12]} [dict get $comparator tau_comparator]
+    check comparator_overdrive_$order {[near [dict get $comparator v_overdrive] 0.4e-3 1e-7]} [dict get $comparator v_overdrive]
 }
-set start [dict merge $truth {kp_per_c 6.5e7 theta 0.2 vos 0}]
-set fitted [model::fit_quad $start $phases]
-check quad_theta {[near [dict get $fitted theta] 0.31 1e-4]} [dict get $fitted theta]
-check quad_vos {[near [dict get $fitted vos] -1.2e-3 1e-7]} [dict get $fitted vos]
-check quad_scale {[near [dict get $fitted kp_per_c] 7.1e7 1e3]} [dict get $fitted kp_per_c]
+
+# checks of the trim bench: the resumed code and the draw
+check resumed_code {![catch {model::check_resumed_code {1e-6 17.0 2e-6 17.001} 17}]}
+check resumed_code_wrong {[fails_with {model::check_resumed_code {1e-6 17.0 2e-6 16.0} 17} "*ran at code 16.000*"]}
+check draw_same {![catch {model::check_draw 107.2 107.9}]}
+check draw_apart {[fails_with {model::check_draw 107.2 108.3} "*108.300 mV*107.200 mV*"]}
+
+# ngspice's failures reach the bench, with and without a log error line
+set folder [file join $root build tests model]
+file mkdir $folder
+set deck [file join $folder broken.sp]
+set chan [open $deck w]
+puts $chan "broken deck\nr1 a 0 1k\nxmissing a 0 no_such_cell\n.control\nop\n.endc\n.end"
+close $chan
+check ngspice_fails {[fails_with {model::run_ngspice $deck [file join $folder broken.log]} "*ngspice*"]}
+check ngspice_missing_deck {[fails_with {model::run_ngspice [file join $folder none.sp] [file join $folder none.log]} "*ngspice*"]}
 
 # a transient paused and resumed repeats its pause row
 set resumed [file join $root tests cases resumed_table.txt]

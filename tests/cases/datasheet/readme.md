@@ -1,9 +1,0 @@
-# Case
-
-## Block diagram
-
-```
-  EN --> oscillator --> CLKOUT
-```
-
-## Interface
