@@ -60,7 +60,7 @@ The plan was reviewed before any design work by reading the specification and th
    * - 10
      - moderate
      - The quad draws 15 to 45 uA from VREFP. Through 1 kohm this moves VREFP while the divider on the pins keeps dVth, shifting f by 3 to 8% with corner.
-     - The references are specified with a 100 ohm source and the switches are below 75 ohm. The model carries the source resistance.
+     - The references are specified with a 100 ohm source and the switches are below 75 ohm. The model draws no current from VREFP or VREFN. It takes the reference applied across the quad, after the sources and switches, from the running oscillator at codes 0 and 63, and its error at codes 16, 32 and 48 holds the drop's change with code.
      - osc, agree
    * - 11
      - moderate
@@ -102,3 +102,38 @@ The plan was reviewed before any design work by reading the specification and th
      - supply_stretch reads about +2.3% from 1.62 V to 1.98 V at code 32 against 2%.
      - The reference switches' drivers and the OTA's current sources took about 0.9 points each and the comparator and outbuf 0.8 together (the split is in the design notes). sw_ref's gap is now set by a poly resistor with lvt drivers, the OTA's current sources are L = 2 um and the comparator's NOR is twice as wide, which gave +1.69%, and +1.77% with the comparator of the fs_hot fix (clean-clone CI run).
      - supply (supply_stretch, a stretch row that gates nothing)
+   * - 19
+     - serious
+     - The model was fitted so that its period met the transistors' at codes 0, 32 and 63, and the agree bench compared the two at code 32, the fit's own residual (0.03% at ff_cold). The trim's chosen code at ff_cold sample 3 was code 0, also a fitted point.
+     - The fit takes no period or frequency. The quad, the string and the capacitance come from dc and ac analyses of the oscillator's own instances, and the ota's error, the thresholds, the applied reference and the delay in place come from the running oscillator at codes 0 and 63 alone. Codes 16, 32 and 48 and every chosen code but 0 and 63 are predictions.
+     - agree (agree_mid, agree_code16, agree_mid_budget, agree_code48), trim (agree_chosen, agree_chosen_budget) at every corner and seed
+   * - 20
+     - serious
+     - A failed fit still printed figures: the fits returned whatever they reached, the mobility factor and the offset were clamped (the offset at 5 mV against 5.3 mV read at ff_cold sample 3), the slope residuals were never printed, an ngspice run with a log counted as run whatever its exit status, and nothing checked the code that the transistors resumed at.
+     - Every bench fails when a fit residual exceeds 0.5%, a fitted parameter sits on its bound, ngspice exits with an error or logs one, the transistors run at another code than the search chose, or VC1 - VC2 at the chosen code differs by more than 1 mV between the fit and the running transistors. The first run of the new fit at ff_cold failed on an out-of-range model parameter that the former check would have passed.
+     - tests/model_tests.tcl (one case for each path, with truncated, garbled and short dc sweeps and transient tables), trim and agree at every corner and seed
+   * - 21
+     - serious
+     - At ff_cold, one sample of a seed that the configuration does not run fitted with residuals of +19.3% and -15.3% and a comparator lag of 19 ns, and the transistors ran 16.3% from the model at its chosen code.
+     - The period fit that split them is gone. Its stand-in faults are traced in the design notes: VC1 - VC2 taken as a plain mean of samples, which crowd at the reversals, the output common mode that moves with the ramp, and the quad's g_N, which the form with one threshold misses by up to 14% under mismatch.
+     - trim at every corner and seed, and at 8 seeds at ff_cold and fs_hot in make corners
+   * - 22
+     - moderate
+     - Measured alone at ff_cold the osc, sweep and trim runs took 318 s, 370 s and 347 s against time-outs of 15, 20 and 25 minutes, and on a busy machine CI failed after 1 h 40 min with four time-outs.
+     - The sweep runs no transient, the DAC fault runs on it, the agree transient visits codes 63, 0, 16, 32 and 48 after one start, and every time-out is at least four times its bench's run measured alone at its slowest corner (README, Run time).
+     - the whole CI run
+   * - 23
+     - moderate
+     - The datasheet stated fixed text that its own table contradicted, named a temporary folder and listed open items other than the committed ones.
+     - The datasheet is a written document, doc/datasheet.in.md, whose figures, statuses and open items tcl/datasheet.tcl fills from the run and from signoff/pending, naming the run by its command and commit.
+     - tests/datasheet_tests.tcl (a missed row reads as missed, the open items equal signoff/pending)
+   * - 24
+     - serious
+     - The OTA's input pair of 150 um2 a device gives about 1.6 mV of offset, one sigma, and its first-stage loads more. Through g_N / G the chopped offset moves f by 12 times Vos / Vin at code 0 at tt and 15 times at ff_cold, so the frequency at code 0 spread by 15% at ff_cold and sample 3 lay beyond the trim range.
+     - The mismatch budget in doc/corners.md gives each block's share of the spread, and the OTA and the PTAT core are sized to it (design notes, "Trim range short of ff_cold sample 3").
+     - make corners (budget table), trim (freq_trimmed, main_trimmed) at every corner and seed, stb
+   * - 25
+     - serious
+     - The search leaves the model between 8/(1 + step) and 8 x 129/128 MHz, so a model that reads 1.9% above the transistors puts them at 7.73 MHz at ff_cold while the model's own rows pass.
+     - The model's error at codes 16, 32 and 48 and at the chosen code is held to -2% and +1.2% by rows of the project's own configuration.
+     - agree (agree_code16, agree_mid_budget, agree_code48), trim (agree_chosen_budget)

@@ -20,6 +20,8 @@ module telrix_osc(VDD, VSS, VREFP, VREFN, IBIAS, EN, CODE5, CODE4, CODE3, CODE2,
   parameter real psi0 = 0.8 from (0:inf);
   parameter real vcm_in = 0.35;
   parameter real vcm_ground = 0.35;
+  parameter real gn_scale = 1;
+  parameter real gn_slope = 0;
 
   // references through switches and sources
   parameter real vin = 0.3875 from (0:inf);
@@ -35,7 +37,7 @@ module telrix_osc(VDD, VSS, VREFP, VREFN, IBIAS, EN, CODE5, CODE4, CODE3, CODE2,
 
   // comparator
   parameter real tau_comparator = 3e-9 from (0:inf);
-  parameter real v_overdrive = 0.5e-3 from [0:inf);
+  parameter real v_overdrive = 0.5e-3;
   parameter real v_decision = 0.2e-3 from (0:inf);
 
   // enable, start timer, output and supply
@@ -97,8 +99,11 @@ module telrix_osc(VDD, VSS, VREFP, VREFN, IBIAS, EN, CODE5, CODE4, CODE3, CODE2,
     // signal and output-port conductances per unit capacitance (3-70)
     // g_n follows from the EKV currents of the four devices; the chapter prints
     // the difference of the two products in its last term, the devices give the sum.
+    // A correction linear in vc1 - vc2 meets the g_n that the quad's own dc
+    // sweeps give, which the form with one threshold misses by up to 12% under
+    // mismatch.
     g = a * vp1 - b * vp2 + (b - a) * vcm_in;
-    gn = a * vp1 + b * vp2 - (a + b) * vcm_ground;
+    gn = (gn_scale + gn_slope * dv_selected) * (a * vp1 + b * vp2 - (a + b) * vcm_ground);
 
     // switches follow the comparator's decision
     state = tanh(V(lag) / 0.1);

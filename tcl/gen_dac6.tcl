@@ -4,7 +4,7 @@
 set base_mv 105.0
 set ratio 1.017
 set top_mv 30.0
-set rp_ohm 10800.0
+set rp_ohm 16505.9
 set width 4
 set codes 64
 
@@ -31,11 +31,11 @@ proc length_for {ohm} {
     return [format %.2f $length]
 }
 
-# VT ln 8 at 27 C sets the tap voltages as ratios to R_P
-set vt_ln8_mv [expr {1.380649e-23 * 300.15 / 1.602177e-19 * log(8) * 1000.0}]
+# VT ln 24 at 27 C sets the tap voltages as ratios to R_P
+set vt_ln_mv [expr {1.380649e-23 * 300.15 / 1.602177e-19 * log(24) * 1000.0}]
 proc ohm_for {mv} {
-    global vt_ln8_mv rp_ohm
-    return [expr {$mv / $vt_ln8_mv * $rp_ohm}]
+    global vt_ln_mv rp_ohm
+    return [expr {$mv / $vt_ln_mv * $rp_ohm}]
 }
 
 set mos_extra "nf=1 mult=1 ad=\"'int((nf+1)/2) * W/nf * 0.29'\" pd=\"'2*int((nf+1)/2) * (W/nf + 0.29)'\" as=\"'int((nf+2)/2) * W/nf * 0.29'\" ps=\"'2*int((nf+2)/2) * (W/nf + 0.29)'\" nrd=\"'0.29 / W'\" nrs=\"'0.29 / W'\" sa=0 sb=0 sd=0"

@@ -312,7 +312,11 @@ proc model::conductances {parameters vc1 vc2 vcm_in vcm_ground} {
     set a [expr {$n1 * $kp_per_c / (1 + $theta * $vp1)}]
     set b [expr {$n2 * $kp_per_c / (1 + $theta * $vp2)}]
     set g [expr {$a * $vp1 - $b * $vp2 + ($b - $a) * $vcm_in}]
-    set gn [expr {$a * $vp1 + $b * $vp2 - ($a + $b) * $vcm_ground}]
+    set scale 1.0
+    if {[dict exists $parameters gn_scale]} {
+        set scale [expr {[dict get $parameters gn_scale] + [dict get $parameters gn_slope] * ($vc1 - $vc2)}]
+    }
+    set gn [expr {$scale * ($a * $vp1 + $b * $vp2 - ($a + $b) * $vcm_ground)}]
     return [list $g $gn]
 }
 
@@ -438,7 +442,25 @@ proc model::fit_quad {dc} {
             expr {[lindex [model::conductances $parameters $vc1 [expr {$vc1 - $dv}] $vcm_in $vcm_ground] 0] / $g - 1}
         }
     }} $measured]
-    least_squares $residuals {kp_per_c 2e-4 theta 0.3} {kp_per_c theta} {{1e-6 1e-2} {0.0 3.0}} "quad fit to the dc conductances"
+    lassign [least_squares $residuals {kp_per_c 2e-4 theta 0.3} {kp_per_c theta} {{1e-6 1e-2} {0.0 3.0}} "quad fit to the dc conductances"] quad residual
+
+    # g_n's correction, a line in vc1 - vc2 through the ratios of the split sweep
+    set xs {}
+    set ratios {}
+    foreach point $measured {
+        dict with point {
+            lappend xs $dv
+            lappend ratios [expr {$gn / [lindex [conductances $quad $vc1 [expr {$vc1 - $dv}] $vcm_in $vcm_ground] 1]}]
+        }
+    }
+    lassign [line_fit $xs $ratios] slope intercept
+    dict set quad gn_scale $intercept
+    dict set quad gn_slope $slope
+    set worst [tcl::mathfunc::max {*}[lmap x $xs r $ratios {expr {abs(($intercept + $slope * $x) / $r - 1)}}]]
+    if {$worst > 5e-3} {
+        error "quad fit to the dc conductances: g_n misses a line in vc1 - vc2 by [format %.3f [expr {100 * $worst}]]%"
+    }
+    return [list $quad [expr {max($residual, 100 * $worst)}]]
 }
 
 # The delay in place that the model gives, in its own equations: the ramp
@@ -499,7 +521,7 @@ proc model::fit_comparator {turns measured} {
         }
     }} $turns $measured]
     set start [dict create tau_comparator [expr {0.5 * [lindex $measured 1] / log(2)}] v_overdrive 0.5e-3]
-    least_squares $residuals $start {tau_comparator v_overdrive} {{0.1e-9 50e-9} {0.0 20e-3}} "comparator fit to the delays in place"
+    least_squares $residuals $start {tau_comparator v_overdrive} {{0.1e-9 50e-9} {-10e-3 20e-3}} "comparator fit to the delays in place"
 }
 
 # Parameters from block figures: the quad and the string from the dc sweeps,
@@ -549,6 +571,7 @@ proc model::fit {dc phases start_time} {
         vc1 [mean [lmap p [list $low $high] {dict get $p vc1}]] \
         wu $wu vos $vos a0 $a0 \
         kp_per_c [expr {[dict get $quad kp_per_c] / $c}] theta [dict get $quad theta] \
+        gn_scale [dict get $quad gn_scale] gn_slope [dict get $quad gn_slope] \
         vin [mean [lmap p [list $low $high] {dict get $p vin}]] \
         vth_high [lindex $thresholds 0] vth_low [lindex $thresholds 1] \
         vcm_out [mean [lmap p [list $low $high] {dict get $p vcm_out}]] \
@@ -585,6 +608,7 @@ proc model::fit_blocks {dc capacitance blocks} {
         vc1 [dict get $middle vc1] wu [expr {2 * acos(-1) * 1e6 * [dict get $blocks ugb_q0_mhz]}] \
         vos [expr {1e-3 * [dict get $blocks offset_chopped_mv]}] a0 2000.0 \
         kp_per_c [expr {[dict get $quad kp_per_c] / $capacitance}] theta [dict get $quad theta] \
+        gn_scale [dict get $quad gn_scale] gn_slope [dict get $quad gn_slope] \
         vin [dict get $middle vin] vth_high [dict get $blocks vth_high_v] vth_low [dict get $blocks vth_low_v] \
         vcm_out [dict get $blocks out_cm_q0_v] vcm_in [dict get $middle vcm_in] \
         vcm_ground [dict get $middle vcm_ground] \

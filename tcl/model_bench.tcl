@@ -158,12 +158,13 @@ proc transistor_deck {folder vdd mode} {
         if {$code eq "chosen"} {
             lappend lines \
                 "wrdata [file join $folder fit.txt] $probes" \
+                "set simulation_plot = \$curplot" \
                 "shell tclsh [file join $model::root tcl model_bench.tcl] choose $folder $vdd" \
                 "load [file join $folder choice.raw]" \
                 "let chosen = mean(code)" \
                 "echo chosen code \$&chosen" \
                 "alter vcode dc = \$&chosen" \
-                "setplot tran1"
+                "setplot \$simulation_plot"
         } else {
             lappend lines "alter vcode dc = $code"
         }
@@ -245,10 +246,10 @@ proc run_transistors {folder vdd mode} {
     file delete -force [file join $folder choice.raw]
     set text [model::run_ngspice $deck [file join $folder transistor.log]]
     if {[regexp {(?i)(timestep too small|singular matrix|no data read)} $text problem]} {
-        fail "the transistor run failed ($problem, log [file join $folder transistor.log])"
+        error "the transistor run failed ($problem, log [file join $folder transistor.log])"
     }
     if {![regexp -line {^capacitance = (\S+)} $text -> capacitance]} {
-        fail "the transistor run printed no capacitance (log [file join $folder transistor.log])"
+        error "the transistor run printed no capacitance (log [file join $folder transistor.log])"
     }
     return $capacitance
 }
@@ -347,10 +348,15 @@ proc bench_trim {folder vdd} {
     if {[catch {exec tclsh [file join $model::root tcl build_cosim.tcl] [file join $folder cosim] 2>@1} message]} {
         fail "the d_cosim build failed: $message"
     }
-    run_transistors $folder $vdd trim
+    # a failed search leaves ngspice to resume at no code, so its own
+    # message comes first
+    set status [catch {run_transistors $folder $vdd trim} message]
     set choice [read_file [file join $folder choose.log]]
-    if {[regexp -line {^error: (.*)$} $choice -> message]} {
-        fail "the model search failed: $message"
+    if {[regexp -line {^error: (.*)$} $choice -> reason]} {
+        fail "the model search failed: $reason"
+    }
+    if {$status} {
+        fail $message
     }
     if {![regexp -line {^code = (\d+)$} $choice -> code]} {
         fail "the model search wrote no code (log [file join $folder choose.log]):\n$choice"

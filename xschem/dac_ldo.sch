@@ -108,12 +108,12 @@ C {devices/capa.sym} 1250 -400 0 0 {name=Cwire3 m=1 value=20f footprint=1206 dev
 C {devices/lab_pin.sym} 1250 -430 0 1 {name=l61 lab=VTOP}
 C {devices/lab_pin.sym} 1250 -370 0 1 {name=l62 lab=VSS}
 T {estimated wire load} 1290 -420 0 0 0.2 0.2 {}
-T {31 equal units, tap at 11, VTOP = 31/11 x VREFP} 700 -300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 700 -200 0 0 {name=RD1 W=1 L=50 model=res_high_po spiceprefix=X mult=1}
+T {30 equal units and a half one at the top, tap at 11, VTOP = 30.5/11 x VREFP} 700 -300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 700 -200 0 0 {name=RD1 W=1 L=25 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 700 -230 0 1 {name=l63 lab=VTOP}
 C {devices/lab_pin.sym} 700 -170 0 1 {name=l64 lab=D1}
 C {devices/lab_pin.sym} 680 -200 0 0 {name=l65 lab=VSS}
-T {16.7 kohm, 3 uA divider} 740 -220 0 0 0.2 0.2 {}
+T {half unit: VTOP 1.525 V, for headroom at 1.62 V and a lower g_N} 740 -220 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 780 -200 0 0 {name=RD2 W=1 L=50 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 780 -230 0 1 {name=l66 lab=D1}
 C {devices/lab_pin.sym} 780 -170 0 1 {name=l67 lab=D2}

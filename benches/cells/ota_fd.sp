@@ -38,8 +38,17 @@ xcore in1 in2 vg1 vg2 outn outp vc1 vc2 0 mrc_core
 xota inp inn outp outn vcmo q qb ib_ota en vdd 0 ota_fd
 lbreak_p vg1 inp 1e9
 lbreak_n vg2 inn 1e9
-lhold_p outn inp 1e9
-lhold_n outp inn 1e9
+* Clamp each held copy at VCMO + 0.1 V and return its current to the output, as
+* the stb bench does. A plain hold also admits a state with both outputs near
+* VDD and the pair cut off, which the fixed-bias loads keep.
+bhold_p hold_p 0 v = min(v(outn), v(vcmo) + 0.1)
+vsense_p hold_p sense_p dc 0
+lhold_p sense_p inp 1e9
+fcopy_p outn 0 vsense_p 1
+bhold_n hold_n 0 v = min(v(outp), v(vcmo) + 0.1)
+vsense_n hold_n sense_n dc 0
+lhold_n sense_n inn 1e9
+fcopy_n outp 0 vsense_n 1
 cinject_p inp drive_p 1
 cinject_n inn drive_n 1
 vinject_p drive_p 0 dc 0 ac 0.5
@@ -118,13 +127,17 @@ let loop_pm_q0_deg = loop_pm[0]
 let loop_pm_q1_deg = loop_pm[1]
 let offset_q0_mv = offset[0]
 let offset_q1_mv = offset[1]
-let offset_chopped_mv = (offset[0] + offset[1]) / 2
+* The chopper reverses the pair's offset with Q, as the references reverse the
+* ramp, so the half difference is the offset that moves the frequency. The mean
+* is what the chopper leaves fixed, the second stage's share.
+let offset_chopped_mv = (offset[0] - offset[1]) / 2
+let offset_fixed_mv = (offset[0] + offset[1]) / 2
 let out_cm_q0_v = out_cm[0]
 let out_cm_q1_v = out_cm[1]
 let out_cm_error_q0_mv = out_cm_error[0]
 let out_cm_error_q1_mv = out_cm_error[1]
 print dc_gain_q0_db dc_gain_q1_db pole_q0_khz pole_q1_khz ugb_q0_mhz ugb_q1_mhz pm_q0_deg pm_q1_deg
 print loop_ugb_q0_mhz loop_ugb_q1_mhz loop_pm_q0_deg loop_pm_q1_deg
-print offset_q0_mv offset_q1_mv offset_chopped_mv out_cm_q0_v out_cm_q1_v out_cm_error_q0_mv out_cm_error_q1_mv
+print offset_q0_mv offset_q1_mv offset_chopped_mv offset_fixed_mv out_cm_q0_v out_cm_q1_v out_cm_error_q0_mv out_cm_error_q1_mv
 .endc
 .end

@@ -4,7 +4,7 @@ Telrix is a relaxation oscillator for SKY130 that provides the fast system clock
 
 The specification's limit on the frequency after trim is {{freq_trimmed.limit}} {{freq_trimmed.unit}} at every corner and mismatch seed. In the run that this datasheet reports, that row is {{freq_trimmed.status}}, with {{freq_trimmed.min}} to {{freq_trimmed.max}} {{freq_trimmed.unit}} from the model after trim. The transistors at the chosen code give {{main_trimmed.min}} to {{main_trimmed.max}} {{main_trimmed.unit}}, and their row is {{main_trimmed.status}}. The open items at the end of this datasheet are those of signoff/pending, each with its cause.
 
-A fully differential MRC-C integrator ramps between two thresholds taken from the reference pins. A continuous-time comparator watches the positive integrator output, and at each crossing it reverses, through transmission gates, the reference applied to the MOS resistive circuit and selects the other threshold. The MOS resistive circuit is a Czarnul quad of four nfet_01v8_lvt devices whose conductance is linear in VC1 - VC2. A 6-bit res_high_po string DAC with geometric taps sets VC2, so each code step raises the frequency by a near-constant ratio. A PTAT current down the string makes VC1 - VC2 follow absolute temperature, which offsets much of the fall of the quad's mobility with temperature, and a regulator holds the top of the string at 1.55 V whatever the supply. A chopper inside the OTA turns the OTA's offset into a frequency shift, which the trim removes, instead of a duty-cycle error.
+A fully differential MRC-C integrator ramps between two thresholds taken from the reference pins. A continuous-time comparator watches the positive integrator output, and at each crossing it reverses, through transmission gates, the reference applied to the MOS resistive circuit and selects the other threshold. The MOS resistive circuit is a Czarnul quad of four nfet_01v8_lvt devices whose conductance is linear in VC1 - VC2. A 6-bit res_high_po string DAC with geometric taps sets VC2, so each code step raises the frequency by a near-constant ratio. A PTAT current down the string makes VC1 - VC2 follow absolute temperature, which offsets much of the fall of the quad's mobility with temperature, and a regulator holds the top of the string at 1.525 V whatever the supply. A chopper inside the OTA turns the OTA's offset into a frequency shift, which the trim removes, instead of a duty-cycle error.
 
 When EN is low the bias is removed, the integrating capacitors are shorted and CLKOUT is held low. After EN rises, CLKOUT stays low while the references settle and then starts with a whole pulse at the settled rate.
 
@@ -38,8 +38,8 @@ Every figure here comes from `{{run.command}}` at commit {{run.commit}}, whose v
 | comp | continuous-time comparator with two preamplifiers and no hysteresis |
 | sw_ref | reference gates with break-before-make, and threshold gates |
 | ref_div | res_high_po divider with taps at 5/8, 1/2 and 3/8 of the references |
-| ptat | PTAT current source of two pnp_05v5 at 1 to 8 with an amplifier-forced loop and start-up |
-| dac_ldo | regulator for the string top at 1.55 V |
+| ptat | PTAT current source of two pnp_05v5 at 1 to 24 with an amplifier-forced loop and start-up |
+| dac_ldo | regulator for the string top at 1.525 V |
 | dac6 | res_high_po string with a fixed VC1 tap, 64 geometric VC2 taps and a transmission-gate tree |
 | bias | IBIAS mirror to every block and to the start timer, gated by EN |
 | outbuf | inverter chain to Q, QB and CLKOUT, with the start gate that holds CLKOUT low after EN |

@@ -212,9 +212,11 @@ The model first took the thresholds from the divider taps (0.391 V and 0.308 V a
 
 ## VC1 - VC2 higher in the running oscillator than at dc
 
-At tt the running oscillator holds VC1 - VC2 about 3 mV above the value of the dc sweep at the same code (110.2 mV against 107.2 mV at code 0), which is 3% at code 0. With the dc table alone the fit missed the transistor frequency by -1.8% at code 0 and +2.1% at code 63. The lift measured at codes 0, 32 and 63 is now interpolated in code and added to the dc table, which keeps the string's own steps, and the misses fell to -0.5% and +0.4%. The cause of the lift was not traced.
+At tt the running oscillator seemed to hold VC1 - VC2 about 3 mV above the value of the dc sweep at the same code (110.2 mV against 107.2 mV at code 0), and the first fits added that lift to the code table. The lift came from the measurement. The step follows the edges, so the samples crowd at the reversals, where the string rings by 15 mV, and a plain mean of samples weighs those spikes many times over. Taken over the middle half of each ramp with a time-weighted mean, VC1 - VC2 reads 107.02 mV at code 0, 183.79 mV at code 32 and 310.04 mV at code 63, within 0.2 mV of the dc table (agree bench development run at tt). The model now takes the dc table as it is, and every level of the running oscillator is a time-weighted mean.
 
 ## Quad fit with three collinear parameters
+
+This note and the next describe the fit that matched the model to the transistors' periods, which the fit described under "Model fitted where it was judged" replaced.
 
 The first fit solved the quad's scale, mobility factor and threshold from the ramp slopes at codes 0, 32 and 63. The three act almost alike on the slope, and the Newton steps drove the threshold to 1.55 V. With the scale matched at code 32 on every trial, no mobility factor and threshold within the device's range met codes 0 and 63 together (the slope per volt of VC1 - VC2 rises 4.2% from code 0 to 32 and 4.8% from 32 to 63 at tt). The threshold is now held at 0.45 V, and the mobility factor and the chopped offset are fitted. The offset acts through the output-port conductance, which is large against the signal conductance at low codes, so it sets the curvature that mobility alone could not. The fitted offset (2.7 mV on tt sample 1) therefore includes what the EKV form leaves out, and the virtual grounds' own offset is printed beside it.
 
@@ -248,3 +250,57 @@ Two further attempts were run after the comparator change of "Comparator pairs i
 | 5 | attempt 4, with the OTA's first-stage loads at 4 times their area, three units a side on a fixed bias and two on the common-mode feedback, and the feedback's sense pair at W = 12 um | code 2, model 7.977 MHz, transistors 7.977 MHz | stb met at the four corners (common mode 60.9 degrees at ff_cold); sample 2 trimmed with the model at 8.052 MHz and the transistors at 7.248 MHz, 11.1% apart |
 
 Attempt 4 shows that the DAC's range alone cannot reach the sample, since the chopped offset's share of the ramp current does not scale with VC1 - VC2. Attempt 5 trims the sample, but the model and the transistors part at sample 2, which was not traced. Neither is built, and the rows stand in signoff/pending with the sample's figures.
+
+## Model fitted where it was judged
+
+The model was fitted so that its period met the transistors' at codes 0, 32 and 63, and the agree bench then compared the two at code 32, the fit's own residual. The fit now takes no period. Three dc sweeps of the code on the oscillator's own instances give the string's table and the quad's G and g_N (virtual grounds forced to 0.35 V, the decision held low and then high, and the grounds split by 10 mV, as the mrc_core bench takes them), and the quad's scale and mobility factor are fitted to G over every seventh code, within 0.23% at tt. An ac analysis of the same held state gives each side's capacitance, 3.077 pF at tt against 3.083 pF from the core's own configuration. From the running oscillator the fit takes, at codes 0 and 63 alone, the virtual grounds' error (the ota's unity-gain frequency and chopped offset), the capacitance that the charge balance of each ramp gives (the two agree within 0.06% at tt), the thresholds, the applied reference and the delay from a threshold crossing to the turn of the ramp. Codes 16, 32 and 48 are then predictions. On development runs of the agree bench the model read +0.05%, -0.14% and -0.22% from the transistors at those codes at tt, and +0.25%, +0.07% and -0.05% at ff_cold.
+
+## Delay in place that the model could not reproduce
+
+The first comparator of the refitted model was a lag after a smooth decision, fitted to the delay from outp meeting the threshold node to the reversal of the reference across the quad. That delay was 3.52 ns at code 0 and 3.10 ns at code 63 at tt, longer on the slower ramp, while the lag gives the same delay at every slope. The model ran 1.4% to 3.5% fast. Two changes were needed. The decision now comes once outp has passed the threshold by an overdrive, so a slower ramp takes longer to decide. The delay is taken from the crossing to the turn of the ramp, where the lines through the middle of two ramps meet, because the integrator's own settling at the reversal counts in the period as much as the comparator does. The model gives the same construct from its own equations, integrated through one reversal in the fit.
+
+## Output common mode moves with the ramp
+
+With those delays the model still ran 3.7% to 7.2% slow at tt. On the transistors outp rose at 1.077 V/us at code 0 against half the differential slope, 1.037 V/us, and at 3.59 V/us against 3.21 V/us at code 63, because the quad's common-mode current reverses with the state and the common-mode loop follows it only slowly. The model's outp is the common mode plus half the differential ramp. The thresholds and the delays are now taken in those terms, each threshold as the common mode plus half the differential output at the instant outp meets the threshold node, after which the fitted codes agree within 0.24% (agree bench development run at tt).
+
+## g_N of the fitted quad 10% high
+
+At ff_cold the quad's form with one threshold, fitted to G, gave g_N 10% above the split sweep's, and under mismatch 5% to 14% above it (trim bench development run at ff_cold, samples 1 to 4). The error term g_N times the virtual grounds' error carries 5% to 15% of the ramp current at code 0, so the capacitance taken from codes 0 and 63 parted by up to 1.76% and the fit stopped. The model scales g_N by a line in VC1 - VC2 through the split sweep's ratios, which meets them within 0.5%, and the two capacitances then agree within 0.44% on the same samples.
+
+## Chopped offset read as the mean of the chopper states
+
+The ota_fd bench took offset_chopped_mv as the mean of the input offsets in the two states of Q. The input chopper reverses the pair's offset with Q, and the references reverse the ramp with Q, so the offset that moves the frequency is the half difference of the two states, and the mean is the share that the chopper leaves fixed. The former cell read 0.026 mV sigma on the mean over seeds 1 to 30 at tt against 3.00 mV on the half difference, which agrees with 1.6 mV from the pair and 2.6 mV that the first-stage loads add. The bench now prints the half difference as offset_chopped_mv and the mean as offset_fixed_mv, and its hold is a clamped copy of each output as in the stb bench, because with loads on a fixed bias the former hold settled every run with the pair cut off. The block bench draws other devices than the whole oscillator at one seed, so its seed 3 is not the oscillator's sample 3.
+
+## OTA offset against the loop's bandwidth
+
+Each attempt below is the ota_fd bench over seeds 1 to 30, the stb bench at the ten corners of make corners and the range bench at fs_hot on development netlists.
+
+| Attempt | Change | Offset sigma at tt (mV) | stb worst dm / cm (deg) | Code 63 at fs_hot (MHz) |
+|---|---|---|---|---|
+| 0 | none | 3.00 | 49.6 / 65.9 | 8.628 |
+| 2 | pair 400 um2, tail 100 uA, long loads, three on a fixed bias and two on the feedback, clamped bench hold | 0.81 | | |
+| 8 | pair 800 um2, Miller 23 um, feedback units W = 4 um, L = 2.5 um | 0.666 | 47.8 / 69.9 | 8.363 |
+| 11 | pair 400 um2, Miller 18 um, nulling L = 6.5 um | | loop 53.4 at fs_hot | 8.612 |
+| 12 | pair 400 um2, output sources 150 uA, Miller 19 um | | 18.8 at ff_rc_high | 8.524 |
+| 14 | pair 300 um2, Miller 18 um, nulling L = 5 um | | 54.6 / 66.5, held state lost at sf_cold | 8.534 |
+| 16 | attempt 14 with two fixed units and three on the feedback a side | 1.03 | 54.9 / 57.1 | 8.596 |
+
+Attempt 16 is built, with the tail at 100 uA, the output sources at 150 uA a side and the supply current at tt 0.70 mA against 0.52 mA. The larger pair's gate capacitance, about 2.4 pF a side at 800 um2, takes charge from the ramp at every reversal as the virtual grounds move by the OTA's error, so code 63 at fs_hot fell below 8.5 MHz until the loop was made faster, and a faster loop costs margin at ss_rc_low and ff_hot_low. Long loads also left the common-mode feedback no headroom at fs_hot (wider loads fixed it) and slowed the common-mode loop to 43.9 degrees (shorter feedback units fixed it), and three fixed units a side left the output common mode 10.5 mV off at sf_cold, outside the stb bench's held state. The offset misses its 0.6 mV aim and stands in signoff/pending.
+
+## PTAT spread from the branch sources
+
+I_P spread by 6.6% at tt and 7.5% at ff_cold (one sigma, seeds 1 to 30, ptat bench). A sensitivity run at tt, one operating point for each device with 1 mV in series with its gate, weighted by the kit's mismatch slopes, ranked the devices: the branch sources MBB and MA took 6.5 and 5.1 of 8.9 points. The level-shift resistors carry the branch currents, so a mismatch d between the branches shifts the loop's balance by d (VT + I R), which with I R = 0.2 V is 4.2 times d against VT ln 8. The shift is 0.1 V now and the emitter ratio 1 to 24 (R_P scaled so that the string is unchanged), which brings the factor to 1.5 and divides the amplifier's offset by 1.53. The shift cannot go lower, since the amplifier tail then loses its headroom at fs_hot.
+
+| Attempt | Change | I_P sigma (%) | stb_ptat at tt (deg) | Start-up at tt (us) |
+|---|---|---|---|---|
+| 0 | none | 6.63 tt, 7.51 ff_cold | 73.5 | 0.546 |
+| 1 | ratio 1 to 24, shift 0.1 V, sources and mirror 8 by 8 um, pair 64 by 4 um, sink 16 by 8 um | 1.52 tt, 1.76 ff_cold | 37.8, ringing | 1.94 |
+| 3 | sources and mirror 12 by 12 um, pair 64 by 2 um | 1.76 (estimate) | 68.1 | 0.81 |
+| 4 | sources and mirror 16 by 16 um, loads 6 by 12 um, sink 24 by 12 um | 1.40 (estimate) | 69.8 | 1.21 |
+| 6 | attempt 3 with a start kick of 20 uA | 1.21 tt, 1.44 ff_cold | 68.0 | 0.72 |
+
+Attempt 6 is built. The pair of attempt 1 (256 um2) loaded the amplifier's inputs, whose source impedance is the level shift and R_P, and put a pole near the 1.4 MHz crossover. The sources of attempt 4 put so much gate area on the mirror node that I_P settled only 1.2 to 1.4 us after EN. VC1 - VC2 now spreads by 0.9% to 1.5% at codes 0, 32 and 63 at tt, ss_hot, ff_cold and fs_hot (dac6 bench, seeds 1 to 30), stb_ptat lies within 60.6 to 73.1 degrees at the ten corners, and I_P settles within 0.67 to 0.98 us.
+
+## String top lowered for headroom and a lower g_N
+
+The top unit of the regulator's feedback divider is half a unit now, so VTOP sits at 30.5/11 of VREFP, 1.525 V, against 1.55 V. At fs_hot VTOP then holds within 5 mV of its 1.98 V level down to 1.6197 V (dac_ldo bench on a development netlist), the fourth attempt on that crossing, and g_N at code 63 falls 3.7%, which lowers the share of the OTA's offset. The quad's triode margin at code 63 falls to 0.136 V at ss_cold, 0.089 V at ss_hot and 0.080 V at fs_hot (mrc_core bench), and code 63 still reaches 8.5 MHz at ss_hot and fs_hot (range bench). A string top of 1.494 V left 58 mV at fs_hot and was not taken.
