@@ -186,7 +186,7 @@ proc model::phase_figures {table from to vdd} {
             error "a half period near [format %.4g $start] s holds [llength $ts] points, at least 4 are needed"
         }
         set slope [lindex [line_fit $ts $vs] 0]
-        lappend lines [line_fit $ts $vs]
+        lappend lines [list {*}[line_fit $ts $vs] $b]
         set half [dict create slope $slope \
             vx [time_mean [slice $times $vx $a $b]] \
             vin [time_mean [slice $times $vin $a $b]] \
@@ -218,27 +218,6 @@ proc model::phase_figures {table from to vdd} {
     set last [lindex $edges end]
     set window [list $first $last]
 
-    # Take the thresholds where outp meets the comparator's own input. That
-    # node rings beyond the divider taps after each reversal and is still
-    # settling when the ramp arrives. The output common mode moves with the
-    # ramp, since the quad's common-mode current reverses with the state, so
-    # each level is taken in the model's terms, the common mode plus half the
-    # differential output at that instant.
-    set common [time_mean [slice $times $cm_out $first $last]]
-    set overdrive [lmap p $column(outp) v $column(vth) {expr {$p - $v}}]
-    foreach edge {rise fall} key {vth_high vth_low} {
-        set levels {}
-        foreach t [measure::crossings $times $overdrive 0 $edge] {
-            if {$t > $first && $t < $last} {
-                lappend levels [expr {$common + 0.5 * [interpolate $times $vo $t]}]
-            }
-        }
-        if {[llength $levels] < 2} {
-            error "from [format %.3g $from] s to [format %.3g $to] s: outp meets the threshold on its ${edge} [llength $levels] times"
-        }
-        set threshold($key) [mean $levels]
-    }
-
     # Turns of the ramp, where the lines through the middle of two ramps meet,
     # each with the line before it. The delay in place runs from outp meeting
     # a threshold on that line to the turn (proc turn_delay), and holds the
@@ -246,10 +225,40 @@ proc model::phase_figures {table from to vdd} {
     # at the reversal.
     set turns {}
     foreach before [lrange $lines 0 end-1] after [lrange $lines 1 end] {
-        lassign $before slope_before intercept_before
+        lassign $before slope_before intercept_before end_before
         lassign $after slope_after intercept_after
         set turn [expr {($intercept_after - $intercept_before) / ($slope_before - $slope_after)}]
-        lappend turns [list $turn $slope_before $intercept_before]
+        lappend turns [list $turn $slope_before $intercept_before $end_before]
+    }
+
+    # Take each threshold where outp first meets the comparator's own input
+    # after the middle of the ramp before a turn. That node rings beyond the
+    # divider taps after each reversal and is still settling when the ramp
+    # arrives, and as the switches turn over it can pass outp again. The
+    # output common mode moves with the ramp, since the quad's common-mode
+    # current reverses with the state, so each level is taken in the model's
+    # terms, the common mode plus half the differential output at that instant.
+    set common [time_mean [slice $times $cm_out $first $last]]
+    set overdrive [lmap p $column(outp) v $column(vth) {expr {$p - $v}}]
+    set crossings(rise) [measure::crossings $times $overdrive 0 rise]
+    set crossings(fall) [measure::crossings $times $overdrive 0 fall]
+    set levels(rise) {}
+    set levels(fall) {}
+    foreach turn $turns {
+        lassign $turn t slope intercept end
+        set edge [expr {$slope > 0 ? "rise" : "fall"}]
+        foreach crossing $crossings($edge) {
+            if {$crossing > $end && $crossing < $t} {
+                lappend levels($edge) [expr {$common + 0.5 * [interpolate $times $vo $crossing]}]
+                break
+            }
+        }
+    }
+    foreach edge {rise fall} key {vth_high vth_low} {
+        if {[llength $levels($edge)] < 2} {
+            error "from [format %.3g $from] s to [format %.3g $to] s: outp meets the threshold before a turn on its ${edge} [llength $levels($edge)] times"
+        }
+        set threshold($key) [mean $levels($edge)]
     }
 
     set figures [dict create \
