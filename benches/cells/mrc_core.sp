@@ -1,4 +1,4 @@
-telrix mrc_core conductance at codes 0, 32 and 63 and triode margin at code 63
+telrix mrc_core conductance at codes 0, 32 and 63, on the string and at fixed gates, and triode margin at code 63
 .param code=32 qstate=0 split=0
 
 * supply, references and bias as in the oscillator
@@ -42,6 +42,20 @@ vvg2 vg2 0 {0.35-split/2}
 voutn outn 0 0.35
 voutp outp 0 0.35
 
+* A second quad with its gates held at the code's nominal levels, the span
+* proportional to absolute temperature, shows the quad's own spread under
+* mismatch apart from the string's. It has ideal references and its own
+* virtual grounds, so it loads nothing of the first.
+vfixed_in1 fixed_in1 0 {0.55-0.4*qstate}
+vfixed_in2 fixed_in2 0 {0.15+0.4*qstate}
+vfixed_vc1 fixed_vc1 0 1.51
+bfixed_vc2 fixed_vc2 0 v=1.51-{0.1072*pow(2.8925,code/63)}*(temper+273.15)/300.15
+xcore_fixed fixed_in1 fixed_in2 fixed_vg1 fixed_vg2 fixed_outn fixed_outp fixed_vc1 fixed_vc2 0 mrc_core
+vfixed_vg1 fixed_vg1 0 0.35
+vfixed_vg2 fixed_vg2 0 0.35
+vfixed_outn fixed_outn 0 0.35
+vfixed_outp fixed_outp 0 0.35
+
 * Replicas of the four quad devices, each given the terminal voltages of its
 * twin through behavioural sources, so that vth carries the twin's body bias.
 * They draw nothing from the quad.
@@ -65,11 +79,13 @@ xrep4 rd4 rg4 rs4 0 sky130_fd_pr__nfet_01v8_lvt l=10 w=7 ad=2.03 as=2.03 pd=14.5
 .control
 save v(in1) v(in2) v(vc1) v(vc2) v(vg1) v(vg2) i(vvg1) i(vvg2)
 save v(rg1) v(rd1) v(rg2) v(rd2) v(rg3) v(rd3) v(rg4) v(rd4)
+save i(vfixed_vg1) i(vfixed_vg2)
 * Keep results in vectors made before the first analysis: they live in the
 * constant plot, which every later plot sees.
 let g_usiemens = vector(3)
 let gn_usiemens = vector(3)
-let store = vector(4)
+let g_fixed_usiemens = vector(3)
+let store = vector(5)
 let index = 0
 foreach code 0 32 63
   alterparam code = $code
@@ -79,10 +95,12 @@ foreach code 0 32 63
   op
   let store[0] = i(vvg1) - i(vvg2)
   let store[1] = v(in1) - v(in2)
+  let store[4] = i(vfixed_vg1) - i(vfixed_vg2)
   alterparam qstate = 1
   reset
   op
   let g_usiemens[index] = 1e6 * (store[0] - (i(vvg1) - i(vvg2))) / (store[1] - (v(in1) - v(in2)))
+  let g_fixed_usiemens[index] = 1e6 * (store[4] - (i(vfixed_vg1) - i(vfixed_vg2))) / 0.8
   let store[2] = i(vvg1) - i(vvg2)
   let store[3] = v(in1) - v(in2)
   alterparam split = 0.01
@@ -99,6 +117,10 @@ let gn_code32_usiemens = gn_usiemens[1]
 let gn_code63_usiemens = gn_usiemens[2]
 print g_code0_usiemens g_code32_usiemens g_code63_usiemens
 print gn_code0_usiemens gn_code32_usiemens gn_code63_usiemens
+let g_fixed_code0_usiemens = g_fixed_usiemens[0]
+let g_fixed_code32_usiemens = g_fixed_usiemens[1]
+let g_fixed_code63_usiemens = g_fixed_usiemens[2]
+print g_fixed_code0_usiemens g_fixed_code32_usiemens g_fixed_code63_usiemens
 
 * triode margin at code 63, one state serving for both by symmetry
 alterparam split = 0
