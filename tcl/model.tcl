@@ -26,6 +26,13 @@ namespace eval model {
         v(xdut.vc1) v(xdut.vc2) i(vdd)
     }
 
+    # the string's 64 taps, code 0 nearest VC1; the last is the string's foot
+    variable taps {}
+    for {set code 0} {$code < 63} {incr code} {
+        lappend taps v(xdut.xdac.tap$code)
+    }
+    lappend taps v(xdut.ip)
+
     # nodes and currents of the dc sweeps
     variable statics {
         v(xdut.vc1) v(xdut.vc2) v(xdut.in1) v(xdut.in2) v(xdut.xint.vg1) v(xdut.xint.vg2)
@@ -329,52 +336,61 @@ proc model::conductances {parameters vc1 vc2 vcm_in vcm_ground} {
     return [list $g $gn]
 }
 
-# The string's table at every code and the quad's conductances at every
-# seventh, from the three dc sweeps on the oscillator's own instances, taken
-# as the mrc_core bench takes them: G from the two decision states, g_N from
-# the 10 mV split of the virtual grounds.
+# The string's table at every code from the levels of its taps, and the
+# quad's conductances at every ninth code from the three dc sweeps on the
+# oscillator's own instances, taken as the mrc_core bench takes them: G from
+# the two decision states, g_N from the 10 mV split of the virtual grounds.
 proc model::dc_figures {folder} {
-    foreach name {low high split} count {64 10 10} {
+    variable taps
+    set table [measure::read_table [file join $folder dc_taps.txt]]
+    set vc1 [lindex [measure::column $table v(xdut.vc1)] end]
+    set string {}
+    foreach tap $taps {
+        lappend string [expr {$vc1 - [lindex [measure::column $table $tap] end]}]
+    }
+    foreach name {low high split} {
         set table [measure::read_table [file join $folder dc_$name.txt]]
         foreach key {vc1 vc2 in1 in2 xint.vg1 xint.vg2 vth_h vth_l} {
             set column($name,$key) [measure::column $table v(xdut.$key)]
         }
         set column($name,i1) [measure::column $table i(vforce_1)]
         set column($name,i2) [measure::column $table i(vforce_2)]
-        if {[llength $column($name,vc1)] != $count} {
-            error "the dc sweep $name gave [llength $column($name,vc1)] codes, $count are needed"
+        if {[llength $column($name,vc1)] != 8} {
+            error "the dc sweep $name gave [llength $column($name,vc1)] codes, 8 are needed"
         }
     }
     set result {}
     for {set code 0} {$code < 64} {incr code} {
-        set point [dict create code $code]
-        foreach name {low high split} index [list $code [expr {$code / 7}] [expr {$code / 7}]] {
-            if {$name ne "low" && $code % 7} {
-                break
+        set point [dict create code $code vc1 $vc1 dv [lindex $string $code]]
+        if {$code % 9 == 0} {
+            set index [expr {$code / 9}]
+            foreach name {low high split} {
+                foreach key [array names column $name,*] {
+                    set value([lindex [split $key ,] 1]) [lindex $column($key) $index]
+                }
+                set current($name) [expr {$value(i1) - $value(i2)}]
+                set vin($name) [expr {$value(in1) - $value(in2)}]
+                set ground($name) [expr {$value(xint.vg1) - $value(xint.vg2)}]
+                if {$name eq "low"} {
+                    set level [dict create vc1 $value(vc1) dv [expr {$value(vc1) - $value(vc2)}] \
+                        vin [expr {abs($vin(low))}] vcm_in [expr {($value(in1) + $value(in2)) / 2}] \
+                        vcm_ground [expr {($value(xint.vg1) + $value(xint.vg2)) / 2}] \
+                        vth_high $value(vth_h) vth_low $value(vth_l)]
+                }
             }
-            foreach key [array names column $name,*] {
-                set value([lindex [split $key ,] 1]) [lindex $column($key) $index]
-            }
-            set current($name) [expr {$value(i1) - $value(i2)}]
-            set vin($name) [expr {$value(in1) - $value(in2)}]
-            set ground($name) [expr {$value(xint.vg1) - $value(xint.vg2)}]
-            if {$name eq "low"} {
-                dict set point vc1 $value(vc1)
-                dict set point dv [expr {$value(vc1) - $value(vc2)}]
-                dict set point vin [expr {abs($vin(low))}]
-                dict set point vcm_in [expr {($value(in1) + $value(in2)) / 2}]
-                dict set point vcm_ground [expr {($value(xint.vg1) + $value(xint.vg2)) / 2}]
-                dict set point vth_high $value(vth_h)
-                dict set point vth_low $value(vth_l)
-            }
-        }
-        if {$code % 7 == 0} {
             if {abs($vin(low) - $vin(high)) < 0.1 || abs($ground(split) - $ground(high)) < 1e-3} {
                 error "the dc sweeps at code $code did not reverse the reference or split the grounds"
             }
+            if {abs([dict get $level dv] - [dict get $point dv]) > 1e-4} {
+                error "the dc sweep at code $code selects VC1 - VC2 of [dict get $level dv] V against the string's tap at [dict get $point dv] V"
+            }
             set g [expr {($current(low) - $current(high)) / ($vin(low) - $vin(high))}]
-            dict set point g $g
-            dict set point gn [expr {($g * ($vin(split) - $vin(high)) - ($current(split) - $current(high))) / ($ground(split) - $ground(high))}]
+            set point [dict merge $point $level [dict create g $g \
+                gn [expr {($g * ($vin(split) - $vin(high)) - ($current(split) - $current(high))) / ($ground(split) - $ground(high))}]]]
+        } else {
+            foreach key {vin vcm_in vcm_ground vth_high vth_low} {
+                dict set point $key [dict get [lindex $result end] $key]
+            }
         }
         lappend result $point
     }
@@ -441,7 +457,7 @@ proc model::least_squares {residuals parameters names ranges what} {
     return [list $parameters [expr {100 * $worst}]]
 }
 
-# the quad's scale and mobility factor from G at every seventh code of the dc
+# the quad's scale and mobility factor from G at every ninth code of the dc
 # sweeps; kp_per_c holds siemens per square volt until the capacitance is known
 proc model::fit_quad {dc} {
     set measured [lmap point $dc {expr {[dict exists $point g] ? $point : [continue]}}]

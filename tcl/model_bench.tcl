@@ -9,10 +9,11 @@ proc fail {message} {
 
 # Stretches of the transistor run, code, step time and window (s). Each
 # window holds three periods or more at the slowest corner (3.5 MHz at code 0,
-# ss_hot) and starts 0.7 us after its step, when the string has settled. The
-# first starts at 2 us, when VC1 - VC2 at ss_hot has come back within 0.3% of
-# its overshoot at enable. The model is fitted at codes 63 and 0 alone, and
-# codes 16, 32 and 48 are predictions.
+# ss_hot) and starts 0.7 us after its step, when the string has settled from
+# a step across the whole range at ss_hot. The first starts at 2 us, when
+# VC1 - VC2 at ss_hot has come back within 0.3% of its overshoot at enable.
+# The model is fitted at codes 63 and 0 alone, and codes 16, 32 and 48 are
+# predictions.
 set fit_schedule {
     63 0      {2.0e-6 2.5e-6}
     0  2.5e-6 {3.2e-6 4.2e-6}
@@ -23,7 +24,7 @@ set agree_schedule {
     48 7.0e-6 {7.7e-6 8.2e-6}
 }
 set fit_end 4.2e-6
-set chosen_window {4.9e-6 5.7e-6}
+set chosen_window {4.9e-6 5.5e-6}
 set enable_time 100e-9
 
 # the model's start at each code, run long enough for five periods after
@@ -65,11 +66,11 @@ proc load_cell {folder} {
     return $path
 }
 
-# The transistor run. Three dc sweeps of the code with EN held high give the
-# string's table and the quad's conductances on the oscillator's own
-# instances: the virtual grounds are forced to 0.35 V, the decision is held
-# low over every code and then high over every seventh, and the last sweep
-# splits the grounds by 10 mV. The
+# The transistor run. With EN held high, one operating point gives the
+# string's table, and three dc sweeps over every ninth code give the quad's
+# conductances on the oscillator's own instances: the virtual grounds are
+# forced to 0.35 V, the decision is held low and then high, and the last
+# sweep splits the grounds by 10 mV. The
 # transient then visits the codes of the schedule and, for the trim bench,
 # pauses while the model search picks the code it ends at.
 # Tie the decision and the integrator outputs down for the sweeps only. Left
@@ -100,14 +101,17 @@ proc transistor_deck {folder vdd mode} {
         "rforce_2 xdut.xint.vg2 force_2 1e15" \
         ".control" \
         "set num_threads=1" \
-        "save $probes $statics v(code_level)" \
+        "save $probes $statics $model::taps v(code_level)" \
         "set wr_singlescale" \
         "set wr_vecnames" \
         "alter venable_hold dc = $vdd"]
     foreach tie $ties {
         lappend lines "alter $tie = 1"
     }
-    foreach {name decision split step} [list low 0 0 1 high $vdd 0 7 split $vdd 0.005 7] {
+    # The string carries no current into the tree, so one operating point
+    # gives the level of every tap. Two codes make a table that reads back.
+    lappend lines "dc vcode 31 32 1" "wrdata [file join $folder dc_taps.txt] v(xdut.vc1) $model::taps"
+    foreach {name decision split step} [list low 0 0 9 high $vdd 0 9 split $vdd 0.005 9] {
         lappend lines \
             "alter vhold_decision dc = $decision" \
             "alter vforce_1 dc = [expr {0.35 + $split}]" \

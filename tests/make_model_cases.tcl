@@ -41,12 +41,31 @@ proc write {path text} {
     close $chan
 }
 
+# the string's taps from one operating point, written at two codes
+proc taps {} {
+    set names [list v-sweep v(xdut.vc1)]
+    for {set code 0} {$code < 63} {incr code} {
+        lappend names v(xdut.xdac.tap$code)
+    }
+    lappend names v(xdut.ip)
+    set lines [list [join $names "  "]]
+    foreach sweep {31 32} {
+        set row [list $sweep 1.508]
+        for {set code 0} {$code < 64} {incr code} {
+            lappend row [expr {1.508 - 0.1072 * 1.017 ** $code}]
+        }
+        lappend lines [row $row]
+    }
+    return [join $lines \n]\n
+}
+
 foreach case {good truncated garbled short} {
-    foreach name {low high split} step {1 7 7} {
-        write [file join $folder $case dc_$name.txt] [sweep $name $step]
+    write [file join $folder $case dc_taps.txt] [taps]
+    foreach name {low high split} {
+        write [file join $folder $case dc_$name.txt] [sweep $name 9]
     }
 }
-set low [sweep low 1]
+set low [sweep low 9]
 write [file join $folder truncated dc_low.txt] [string range $low 0 end-40]
 write [file join $folder garbled dc_low.txt] [string map {"1.5080000000e+00" "1.50800.00e+00"} $low]
 write [file join $folder short dc_low.txt] [join [lrange [split $low \n] 0 end-2] \n]\n

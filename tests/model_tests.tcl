@@ -123,9 +123,9 @@ check turn_delay {[near $delay 1.875e-9 2e-11]} $delay
 # the dc sweeps give back the quad that made them, and the fit recovers it
 set cases [file join $root tests cases model]
 set dc [model::dc_figures [file join $cases good]]
-lassign [model::conductances {kp_per_c 2.45e-4 theta 0.316} 1.508 [expr {1.508 - 0.1072 * 1.017 ** 14}] 0.3505 0.35] g14 gn14
-check dc_g {[near [dict get [lindex $dc 14] g] $g14 1e-12]} [dict get [lindex $dc 14] g]
-check dc_gn {[near [dict get [lindex $dc 14] gn] $gn14 1e-10]} [dict get [lindex $dc 14] gn]
+lassign [model::conductances {kp_per_c 2.45e-4 theta 0.316} 1.508 [expr {1.508 - 0.1072 * 1.017 ** 18}] 0.3505 0.35] g18 gn18
+check dc_g {[near [dict get [lindex $dc 18] g] $g18 1e-12]} [dict get [lindex $dc 18] g]
+check dc_gn {[near [dict get [lindex $dc 18] gn] $gn18 1e-10]} [dict get [lindex $dc 18] gn]
 check dc_table {[near [dict get [lindex $dc 63] dv] [expr {0.1072 * 1.017 ** 63}] 1e-9] && ![dict exists [lindex $dc 13] g]}
 lassign [model::fit_quad $dc] quad residual
 check quad_theta {[near [dict get $quad theta] 0.316 1e-4]} [dict get $quad theta]
@@ -135,7 +135,7 @@ check quad_residual {$residual < 1e-3} $residual
 # a broken dc sweep fails
 check dc_truncated {[fails_with {model::dc_figures [file join $cases truncated]} "*truncated*"]}
 check dc_garbled {[fails_with {model::dc_figures [file join $cases garbled]} "*"]}
-check dc_short {[fails_with {model::dc_figures [file join $cases short]} "*63 codes, 64 are needed*"]}
+check dc_short {[fails_with {model::dc_figures [file join $cases short]} "*7 codes, 8 are needed*"]}
 check dc_missing {[fails_with {model::dc_figures [file join $cases none]} "*no such file*"]}
 check tran_truncated {[fails_with {measure::read_table [file join $cases tran_truncated.txt] -resumed} "*truncated*"]}
 check tran_garbled {[fails_with {measure::read_table [file join $cases tran_garbled.txt] -resumed} "*"]}
@@ -149,7 +149,7 @@ set falling [lmap point $dc {
     set point
 }]
 check quad_bound {[fails_with {model::fit_quad $falling} "*theta sits on its bound*"]}
-set outlier [lreplace $dc 28 28 [dict set [lindex $dc 28] g [expr {1.02 * [dict get [lindex $dc 28] g]}]]]
+set outlier [lreplace $dc 27 27 [dict set [lindex $dc 27] g [expr {1.02 * [dict get [lindex $dc 27] g]}]]]
 check quad_outlier {[fails_with {model::fit_quad $outlier} "*exceeds 0.5%*"]}
 
 # the comparator fit recovers the lag and overdrive that made two delays, at

@@ -2,7 +2,7 @@
 
 Telrix is a self-calibrating 8 MHz relaxation oscillator on SKY130, intended as the fast system clock of automotive and industrial microcontrollers. A fully differential MRC-C integrator ramps between two thresholds taken from the bench references. A comparator watches the positive integrator output and, through transmission gates, reverses the reference on the MOS resistive circuit (the Czarnul quad) and selects the next threshold. The quad's conductance is linear in VC1 - VC2, which a 6-bit geometric string DAC sets, so the frequency rises by a near-constant ratio with each code step. A PTAT current down the string makes VC1 - VC2 track absolute temperature, and a regulator holds the top of the string at 1.525 V whatever the supply. A successive-approximation search, telrix_trim, trims the code at power-up against a 1 MHz reference clock.
 
-This release holds the whole oscillator as transistor circuits with the MRC-C core drawn in Magic, the trim search in SystemVerilog with its benches and its OpenROAD flow, and a Verilog-A model of the oscillator that is fitted at every corner and mismatch seed from the transistors and runs the search in ngspice. Block benches for every leaf cell run under `make corners` at the corners, at six crossings and under mismatch. One mismatch sample at ff_cold lies outside the trim range, and its two rows stand in `signoff/pending`.
+This release holds the whole oscillator as transistor circuits with the MRC-C core drawn in Magic, the trim search in SystemVerilog with its benches and its OpenROAD flow, and a Verilog-A model of the oscillator whose parameters come from block figures of the transistors at every corner and mismatch seed, which runs the search in ngspice. Block benches for every leaf cell run under `make corners` at the corners, at six crossings and under mismatch. Every row of the specification is met at every corner and seed. The OTA's offset under mismatch misses its own aim, and the mismatch sets of `make corners` were not rerun on the present cells; both stand in `signoff/pending`.
 
 ## Block diagram
 
@@ -75,35 +75,37 @@ Its parameters come from block figures of the very instances, and the same misma
 
 ## Results
 
-Every figure below comes from `signoff run signoff/telrix.toml` in `make test`, run by the clean-clone `.ci/run` of this release, with the bench named in each row. Transistor figures simulate the extracted layout of mrc_core and the schematics of the other cells in ngspice, so signoff labels them "met on the schematic". Model figures come from the Verilog-A model fitted in the same ngspice run as the transistors of that corner and seed. The trim rows give the least and greatest of mismatch seeds 1 to 4 at each corner, and the other rows have mismatch off. That run ends in SIGNOFF OPEN, because ff_cold sample 3 lies outside the trim range and misses both trimmed-frequency rows, which stand in `signoff/pending` with their cause. The benches load CLKOUT with 50 fF and a clkbuf_4, feed the references through 100 ohm and IBIAS from a 10 uA source with 10 Mohm of output resistance. The start-up rows judge every CLKOUT period and pulse from the first enable and from an enable that follows a 0.5 us disable.
+Every figure below comes from `signoff run signoff/telrix.toml` in `make test`, run by a clean-clone `.ci/run` at commit b424285 with the bench named in each row. Transistor figures simulate the extracted layout of mrc_core and the schematics of the other cells in ngspice, so signoff labels them "met on the schematic". Model figures come from the Verilog-A model fitted in the same ngspice run as the transistors of that corner and seed, at codes 0 and 63 alone. The trim rows give the least and greatest of mismatch seeds 1 to 4 at each corner, and the other rows have mismatch off. Every row is met. The benches load CLKOUT with 50 fF and a clkbuf_4, feed the references through 100 ohm and IBIAS from a 10 uA source with 10 Mohm of output resistance. The start-up rows judge every CLKOUT period and pulse from the first enable and from an enable that follows a 0.5 us disable.
 
 | Figure | tt | ss_hot | ff_cold | ss_cold | Limit | Source | Bench |
 |---|---|---|---|---|---|---|---|
-| Frequency after trim, model (MHz) | 7.958 to 8.001 | 7.949 to 8.001 | 7.929 to 8.875 | 7.937 to 8.046 | 7.76 to 8.24 | model | trim |
-| Frequency after trim, transistors at the chosen code (MHz) | 7.924 to 8.048 | 7.984 to 8.098 | 7.878 to 8.951 | 7.940 to 8.037 | 7.76 to 8.24 | transistors | trim |
-| Model against transistors at the chosen code (%) | -0.58 to 0.50 | -1.19 to -0.27 | -1.55 to 0.75 | -0.93 to 1.16 | -2 to 2 | model and transistors | trim |
-| Duty cycle at the chosen code (%) | 49.98 to 50.04 | 50.05 to 50.10 | 49.92 to 50.02 | 50.01 to 50.09 | 47 to 53 | transistors | trim |
+| Frequency after trim, model (MHz) | 7.930 to 8.006 | 7.957 to 7.997 | 7.853 to 8.019 | 7.957 to 8.012 | 7.76 to 8.24 | model | trim |
+| Frequency after trim, transistors at the chosen code (MHz) | 8.032 to 8.068 | 7.994 to 8.133 | 7.886 to 8.021 | 8.020 to 8.083 | 7.76 to 8.24 | transistors | trim |
+| Chosen code | 31 to 33 | 52 to 55 | 11 to 14 | 28 to 31 | for information | model with RTL | trim |
+| Model against transistors at the chosen code (%) | -1.27 to -0.40 | -1.68 to -0.47 | -0.87 to -0.03 | -1.04 to -0.79 | -2 to 2, and -2 to 1.2 | model and transistors | trim |
+| Duty cycle at the chosen code (%) | 50.00 to 50.07 | 50.07 to 50.12 | 49.94 to 50.06 | 50.02 to 50.12 | 47 to 53 | transistors | trim |
 | Calibration time after reset release (us) | 113.5 | 113.5 | 113.5 | 113.5 | at most 120 | model with RTL | trim |
-| Frequency at code 32 (MHz) | 7.919 | 5.756 | 10.551 | 8.265 | 7.5 to 8.5 at tt | transistors | osc |
-| Duty cycle at code 32 (%) | 50.03 | 50.03 | 50.02 | 50.07 | for information | transistors | osc |
-| Frequency at code 0 (MHz) | 4.813 | 3.499 | 6.408 | 5.037 | at most 7.5 | transistors | range |
-| Frequency at code 63 (MHz) | 12.425 | 9.074 | 16.525 | 12.880 | at least 8.5 | transistors | range |
-| Largest step between adjacent codes, model (%) | 1.61 | 1.59 | 1.62 | 1.59 | at most 2 | model | sweep |
-| Smallest step between adjacent codes, model (%) | 1.41 | 1.44 | 1.40 | 1.38 | at least 0 | model | sweep |
-| Model against transistors at code 32 (%) | -0.04 | -0.15 | -0.03 | -0.03 | -2 to 2 | model and transistors | agree |
-| Oscillation after EN (us) | 1.780 | 2.128 | 1.547 | 2.045 | at most 3 | transistors | osc |
-| Oscillation after EN following a 0.5 us disable (us) | 1.775 | 2.127 | 1.536 | 1.994 | at most 3 | transistors | osc |
-| Shortest CLKOUT period after EN, against the settled one (%) | -0.11 | -0.00 | -0.01 | -0.02 | at least -3 | transistors | osc |
-| Narrowest CLKOUT pulse after EN, against the settled period (%) | 49.92 | 49.97 | 49.98 | 49.91 | at least 33.3 | transistors | osc |
-| PTAT current settled after EN (us) | 0.505 | 0.594 | 0.445 | 0.596 | at most 3 | transistors | osc |
-| Supply current (mA) | 0.517 |  |  |  | at most 1.6 at tt | transistors | osc |
-| OTA differential loop phase margin (deg) | 65.1 | 62.6 | 66.3 | 73.8 | at least 45 | transistors | stb |
-| OTA common-mode loop phase margin (deg) | 70.5 | 73.3 | 66.7 | 73.1 | at least 45 | transistors | stb |
-| Regulator loop phase margin (deg) | 59.2 | 80.2 | 57.2 | 66.2 | at least 45 | transistors | stb |
-| PTAT amplifier loop phase margin (deg) | 73.5 | 73.7 | 74.2 | 71.4 | at least 45 | transistors | stb |
-| Frequency change from 1.62 V to 1.98 V at code 32 (%) | 1.77 |  |  |  | -2 to 2, stretch | transistors | supply |
+| Model against transistors at code 16, a prediction (%) | 0.09 | -0.14 | 0.21 | -0.00 | -2 to 1.2 | model and transistors | agree |
+| Model against transistors at code 32, a prediction (%) | -0.14 | -0.37 | 0.07 | -0.31 | -2 to 2, and -2 to 1.2 | model and transistors | agree |
+| Model against transistors at code 48, a prediction (%) | -0.23 | -0.46 | -0.04 | -0.34 | -2 to 1.2 | model and transistors | agree |
+| Frequency at code 32 (MHz) | 8.111 | 5.865 | 10.864 | 8.449 | 7.5 to 8.5 at tt | transistors | osc |
+| Frequency at code 0 (MHz) | 4.925 | 3.561 | 6.591 | 5.144 | at most 7.5 | transistors | range |
+| Frequency at code 63 (MHz) | 12.734 | 9.239 | 17.061 | 13.143 | at least 8.5 | transistors | range |
+| Largest step between adjacent codes, model (%) | 1.63 | 1.62 | 1.63 | 1.62 | at most 2 | model | sweep |
+| Smallest step between adjacent codes, model (%) | 1.50 | 1.53 | 1.46 | 1.48 | at least 0 | model | sweep |
+| Oscillation after EN (us) | 1.796 | 2.130 | 1.471 | 2.066 | at most 3 | transistors | osc |
+| Oscillation after EN following a 0.5 us disable (us) | 1.744 | 2.098 | 1.504 | 1.953 | at most 3 | transistors | osc |
+| Shortest CLKOUT period after EN, against the settled one (%) | -0.12 | -0.01 | -0.05 | -0.02 | at least -3 | transistors | osc |
+| Narrowest CLKOUT pulse after EN, against the settled period (%) | 49.90 | 49.95 | 49.95 | 49.90 | at least 33.3 | transistors | osc |
+| PTAT current settled after EN (us) | 0.711 | 0.815 | 0.657 | 0.894 | at most 3 | transistors | osc |
+| Supply current (mA) | 0.703 |  |  |  | at most 1.6 at tt | transistors | osc |
+| OTA differential loop phase margin (deg) | 72.2 | 70.2 | 72.4 | 79.2 | at least 45 | transistors | stb |
+| OTA common-mode loop phase margin (deg) | 62.8 | 66.2 | 59.1 | 67.0 | at least 45 | transistors | stb |
+| Regulator loop phase margin (deg) | 59.0 | 73.2 | 57.1 | 62.7 | at least 45 | transistors | stb |
+| PTAT amplifier loop phase margin (deg) | 68.0 | 68.0 | 69.5 | 62.9 | at least 45 | transistors | stb |
+| Frequency change from 1.62 V to 1.98 V at code 32 (%) | 1.86 |  |  |  | -2 to 2, stretch | transistors | supply |
 
-The trim logic and its flow give one figure each in the same run.
+The model rows at codes 16, 32 and 48 and at every chosen code are predictions, since the fit used codes 0 and 63 alone. The rows with a limit of -2 to 1.2% belong to the project's own configuration and hold the model within the trim's budget: the search leaves the model between 8/(1 + step) and 8 x 129/128 MHz, so the transistors hold the specification's 3% only while the model reads at most about 1.5% above them. The trim logic and its flow give one figure each in the same run.
 
 | Figure | Value | Limit | Source | Bench |
 |---|---|---|---|---|
@@ -113,7 +115,7 @@ The trim logic and its flow give one figure each in the same run.
 | Worst setup slack at the slow and fast corners with a 5% derate (ns) | 34.216 | at least 0 | OpenROAD flow on sky130hd | flow |
 | Worst hold slack at the slow and fast corners with a 5% derate (ns) | 0.121 | at least 0 | OpenROAD flow on sky130hd | flow |
 
-No period jitter is claimed, since the devices are silent in transient simulation. The corners, crossings and mismatch seeds of `make corners` are in doc/corners.md. There the duty cycle holds 49.88% to 50.15% at codes 0, 32 and 63 over every seed, the frequency at code 32 spreads with a standard deviation of 7.5% at tt, and at the fs_hot crossing code 63 reaches 8.628 MHz. The regulator holds VTOP to 1.644 V only at fs_hot, against 1.62 V, which stands in `signoff/pending`. `make datasheet` fills the datasheet, doc/datasheet.md, from this run and from doc/corners.md.
+No period jitter is claimed, since the devices are silent in transient simulation. The corners, crossings and mismatch seeds of `make corners` are in doc/corners.md, which was not rerun on the present cells and still shows the former ones; `signoff/pending` says so. The block figures of the present OTA and PTAT core under mismatch are in doc/design_notes.md: the chopped OTA offset spreads by 1.03 mV (one sigma, 30 seeds) against 3.00 mV before, and I_P by 0.9% to 1.4% against 4.9% to 7.5% before. The datasheet, doc/datasheet.md, is filled by `make datasheet` from this run and from doc/corners.md.
 
 The drawn core passes DRC in KLayout and Magic, LVS and extraction, and holds each side's integrating capacitance (3.08 pF at tt) within 0.05% of the other at every corner (`signoff run signoff/mrc_core.toml`, SIGNOFF PASS). Magic's extraction counts the metal overlap inside each MIM unit, so each side reads about 4.5% above the schematic.
 

@@ -304,3 +304,11 @@ Attempt 6 is built. The pair of attempt 1 (256 um2) loaded the amplifier's input
 ## String top lowered for headroom and a lower g_N
 
 The top unit of the regulator's feedback divider is half a unit now, so VTOP sits at 30.5/11 of VREFP, 1.525 V, against 1.55 V. At fs_hot VTOP then holds within 5 mV of its 1.98 V level down to 1.6197 V (dac_ldo bench on a development netlist), the fourth attempt on that crossing, and g_N at code 63 falls 3.7%, which lowers the share of the OTA's offset. The quad's triode margin at code 63 falls to 0.136 V at ss_cold, 0.089 V at ss_hot and 0.080 V at fs_hot (mrc_core bench), and code 63 still reaches 8.5 MHz at ss_hot and fs_hot (range bench). A string top of 1.494 V left 58 mV at fs_hot and was not taken.
+
+## Low threshold read 24 mV high under mismatch
+
+At ff_cold sample 1 on the new cells the fit read the low threshold at 0.326 V against 0.302 V, took a delay in place of 11.7 ns at code 0 against 3.9 ns at the other samples, and the model ran 1.67% above the transistors at the chosen code 13 (trim bench development run at ff_cold, samples 1 to 4). The fit averaged every crossing of outp with the threshold node, and as the switches turned over at the top of a ramp the node passed outp once more, which counted as a falling crossing at about 0.40 V. Each threshold is now taken where outp first meets the node after the middle of the ramp before a turn. The same files then gave the model at +0.44% and -0.41% from the transistors at the chosen codes of samples 1 and 2.
+
+## Dc sweeps slow under the kit's start-up file
+
+The first clean-clone CI run of the refitted model took 194 CPU minutes against 150, and the trim bench alone 97. In it the three dc sweeps of the code took about 3 minutes of each trim run at ff_cold, while the same deck ran them in 26 s outside signoff. signoff starts ngspice with the kit's `ngbehavior=hsa`, under which the sweep over every code, each point a jump of the transmission-gate tree, took 87 s for 64 codes (a development deck at ff_cold). The string carries no current into the tree, so one operating point now gives the level of every tap, and the conductance sweeps visit every ninth code. A settling time of 0.45 us after each code step of the transient was tried as well and left the periods at ss_hot spread by up to 2% and VC1 - VC2 at the chosen code 3 mV short of its table, which the trim bench's draw check caught at all four samples (trim bench development run at ss_hot), so the steps keep their 0.7 us and only the window at the chosen code is shorter, 0.6 us.
