@@ -137,3 +137,8 @@ The plan was reviewed before any design work by reading the specification and th
      - The search leaves the model between 8/(1 + step) and 8 x 129/128 MHz, so a model that reads 1.9% above the transistors puts them at 7.73 MHz at ff_cold while the model's own rows pass.
      - The model's error at codes 16, 32 and 48 and at the chosen code is held to -2% and +1.2% by rows of the project's own configuration.
      - agree (agree_code16, agree_mid_budget, agree_code48), trim (agree_chosen_budget)
+   * - 26
+     - moderate
+     - The whole-oscillator transients asked for add up to about 160 CPU minutes at the benches' former cost, and a separate enable bench about 40 more, against 150.
+     - A table of each bench's transient and CPU time at its slowest corner stands in the README (Run time) before any bench is added. The sweep runs no transient, and the agree bench takes its fit and its three predicted codes from one start-up.
+     - the whole CI run

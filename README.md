@@ -75,24 +75,24 @@ Its parameters come from block figures of the very instances, and the same misma
 
 ## Results
 
-Every figure below comes from `signoff run signoff/telrix.toml` in `make test`, run by a clean-clone `.ci/run` at commit b424285 with the bench named in each row. Transistor figures simulate the extracted layout of mrc_core and the schematics of the other cells in ngspice, so signoff labels them "met on the schematic". Model figures come from the Verilog-A model fitted in the same ngspice run as the transistors of that corner and seed, at codes 0 and 63 alone. The trim rows give the least and greatest of mismatch seeds 1 to 4 at each corner, and the other rows have mismatch off. Every row is met. The benches load CLKOUT with 50 fF and a clkbuf_4, feed the references through 100 ohm and IBIAS from a 10 uA source with 10 Mohm of output resistance. The start-up rows judge every CLKOUT period and pulse from the first enable and from an enable that follows a 0.5 us disable.
+Every figure below comes from `signoff run signoff/telrix.toml` in `make test`, run by a clean-clone `.ci/run` at commit 4640b77 with the bench named in each row. Transistor figures simulate the extracted layout of mrc_core and the schematics of the other cells in ngspice, so signoff labels them "met on the schematic". Model figures come from the Verilog-A model fitted in the same ngspice run as the transistors of that corner and seed, at codes 0 and 63 alone. The trim rows give the least and greatest of mismatch seeds 1 to 4 at each corner, and the other rows have mismatch off. Every row is met. The benches load CLKOUT with 50 fF and a clkbuf_4, feed the references through 100 ohm and IBIAS from a 10 uA source with 10 Mohm of output resistance. The start-up rows judge every CLKOUT period and pulse from the first enable and from an enable that follows a 0.5 us disable.
 
 | Figure | tt | ss_hot | ff_cold | ss_cold | Limit | Source | Bench |
 |---|---|---|---|---|---|---|---|
-| Frequency after trim, model (MHz) | 7.930 to 8.006 | 7.957 to 7.997 | 7.853 to 8.019 | 7.957 to 8.012 | 7.76 to 8.24 | model | trim |
-| Frequency after trim, transistors at the chosen code (MHz) | 8.032 to 8.068 | 7.994 to 8.133 | 7.886 to 8.021 | 8.020 to 8.083 | 7.76 to 8.24 | transistors | trim |
-| Chosen code | 31 to 33 | 52 to 55 | 11 to 14 | 28 to 31 | for information | model with RTL | trim |
-| Model against transistors at the chosen code (%) | -1.27 to -0.40 | -1.68 to -0.47 | -0.87 to -0.03 | -1.04 to -0.79 | -2 to 2, and -2 to 1.2 | model and transistors | trim |
+| Frequency after trim, model (MHz) | 7.963 to 8.003 | 7.945 to 8.026 | 7.945 to 8.032 | 7.918 to 8.037 | 7.76 to 8.24 | model | trim |
+| Frequency after trim, transistors at the chosen code (MHz) | 8.034 to 8.070 | 8.065 to 8.130 | 7.935 to 8.021 | 7.954 to 8.084 | 7.76 to 8.24 | transistors | trim |
+| Chosen code | 31 to 33 | 53 to 55 | 12 to 14 | 28 to 30 | for information | model with RTL | trim |
+| Model against transistors at the chosen code (%) | -0.90 to -0.48 | -1.65 to -0.86 | -0.69 to 0.13 | -0.75 to -0.45 | -2 to 2, and -2 to 1.2 | model and transistors | trim |
 | Duty cycle at the chosen code (%) | 50.00 to 50.07 | 50.07 to 50.12 | 49.94 to 50.06 | 50.02 to 50.12 | 47 to 53 | transistors | trim |
 | Calibration time after reset release (us) | 113.5 | 113.5 | 113.5 | 113.5 | at most 120 | model with RTL | trim |
-| Model against transistors at code 16, a prediction (%) | 0.09 | -0.14 | 0.21 | -0.00 | -2 to 1.2 | model and transistors | agree |
-| Model against transistors at code 32, a prediction (%) | -0.14 | -0.37 | 0.07 | -0.31 | -2 to 2, and -2 to 1.2 | model and transistors | agree |
-| Model against transistors at code 48, a prediction (%) | -0.23 | -0.46 | -0.04 | -0.34 | -2 to 1.2 | model and transistors | agree |
+| Model against transistors at code 16, a prediction (%) | 0.09 | -0.14 | 0.21 | -0.01 | -2 to 1.2 | model and transistors | agree |
+| Model against transistors at code 32, a prediction (%) | -0.12 | -0.38 | 0.06 | -0.31 | -2 to 2, and -2 to 1.2 | model and transistors | agree |
+| Model against transistors at code 48, a prediction (%) | -0.22 | -0.46 | -0.05 | -0.35 | -2 to 1.2 | model and transistors | agree |
 | Frequency at code 32 (MHz) | 8.111 | 5.865 | 10.864 | 8.449 | 7.5 to 8.5 at tt | transistors | osc |
 | Frequency at code 0 (MHz) | 4.925 | 3.561 | 6.591 | 5.144 | at most 7.5 | transistors | range |
 | Frequency at code 63 (MHz) | 12.734 | 9.239 | 17.061 | 13.143 | at least 8.5 | transistors | range |
 | Largest step between adjacent codes, model (%) | 1.63 | 1.62 | 1.63 | 1.62 | at most 2 | model | sweep |
-| Smallest step between adjacent codes, model (%) | 1.50 | 1.53 | 1.46 | 1.48 | at least 0 | model | sweep |
+| Smallest step between adjacent codes, model (%) | 1.49 | 1.53 | 1.46 | 1.47 | at least 0 | model | sweep |
 | Oscillation after EN (us) | 1.796 | 2.130 | 1.471 | 2.066 | at most 3 | transistors | osc |
 | Oscillation after EN following a 0.5 us disable (us) | 1.744 | 2.098 | 1.504 | 1.953 | at most 3 | transistors | osc |
 | Shortest CLKOUT period after EN, against the settled one (%) | -0.12 | -0.01 | -0.05 | -0.02 | at least -3 | transistors | osc |
@@ -141,7 +141,25 @@ The project needs `signoff`, the sign-off command installed on the machine, toge
 
 The frequency, duty and start-up measurement (`tcl/measure.tcl` with the commands `osc_post.tcl`, `range_post.tcl` and `supply_post.tcl`) is product code, tested by `tclsh tests/run_tcl_tests.tcl` on synthetic waveforms in `tests/cases/`. `tcl/corners_report.tcl` runs `make corners` and writes doc/corners.md.
 
-Every whole-oscillator bench takes `.options reltol=1e-4 trtol=1` from benches/fixture.spice and lets the step follow the edges with a 5 ns bound. Against the former fixed 0.1 ns bound this moves frequency by less than 0.08% and duty by 0.01 points (doc/design_notes.md). A clean-clone `.ci/run` took 26 minutes 10 seconds on 8 cores with the machine otherwise idle (146 CPU minutes), and gave the figures above.
+Every whole-oscillator bench takes `.options reltol=1e-4 trtol=1` from benches/fixture.spice and lets the step follow the edges with a 5 ns bound. Against the former fixed 0.1 ns bound this moves frequency by less than 0.08% and duty by 0.01 points (doc/design_notes.md).
+
+## Run time
+
+The clean-clone `.ci/run` at commit 4640b77, with an empty HOME on 8 cores and the machine otherwise idle, passed in 23 minutes 27 seconds and used 142.0 CPU minutes (user and system time from /usr/bin/time). The table gives each bench's transient, its runs, their CPU time summed and its slowest run, each measured from its run folder in that CI run with 8 runs side by side, and its time-out. A run takes one thread, so its wall time is its CPU time.
+
+| Bench | Transient | Runs | CPU (min) | Slowest run (s) | Points of the slowest run | Time-out (min) |
+|---|---|---|---|---|---|---|
+| osc | 8.7 us, two enables, code 32 | 4 | 19.2 | 400 (ff_cold) | 37,333 | 30 |
+| range | 5.8 us at code 0 and 4.2 us at code 63 | 4 | 21.3 | 428 (ff_cold) | 16,163 and 27,646 | 30 |
+| agree | 8.2 us, codes 63, 0, 16, 32 and 48 after one start, and dc sweeps | 4 | 21.8 | 397 (ff_cold) | 39,023 | 40 |
+| trim | 4.2 us at codes 63 and 0, the model search, and 1.3 us at the chosen code | 16 | 56.1 | 307 (ff_cold sample 4) | 86,199 and 24,227 as ngspice counts them before and after the pause | 40 |
+| sweep | none, dc sweeps and block benches | 4 | 8.4 | 175 (ff_cold) | | 25 |
+| supply | 4 us at 1.62 V and 4 us at 1.98 V | 1 | 3.2 | 192 (tt) | 12,181 and 12,352 | 15 |
+| stb | none | 4 | 0.8 | 16 (ff_cold) | | 30 |
+| sar_tb, flow | none | 2 | 1.9 | 93 (flow) | | 30 and 10 |
+| faults (dac_tap_slip on sweep, miller_wrong_node on stb, trim_window_long on sar_tb) | as their benches | 9 | 8.8 | 172 (sweep at ff_cold) | | as their benches |
+
+Every time-out is more than four times the slowest run of its bench in that run. The previous release's clean-clone CI took 146 to 165 CPU minutes on such a machine, when the sweep and its fault ran a whole-oscillator transient each.
 
 ## Documents
 
