@@ -8,7 +8,7 @@ A fully differential MRC-C integrator ramps between two thresholds taken from th
 
 When EN is low the bias is removed, the integrating capacitors are shorted and CLKOUT is held low. After EN rises, CLKOUT stays low while the references settle and then starts with a whole pulse at the settled rate.
 
-Every figure here comes from `signoff run signoff/telrix.toml` at commit 4640b77, whose verdict was SIGNOFF PASS, and from doc/corners.md, which `make corners` writes. `make datasheet` fills this document from doc/datasheet.in.md.
+Every figure here comes from `signoff run signoff/telrix.toml` at commit 4640b77 plus uncommitted changes, whose verdict was SIGNOFF PASS, and from doc/corners.md, which `make corners` writes. `make datasheet` fills this document from doc/datasheet.in.md.
 
 ## Block diagram
 
@@ -287,4 +287,5 @@ These items stand in signoff/pending, as it states them.
 | Item | Reason |
 | --- | --- |
 | `ota_offset_sigma` | unmet: the chopped offset of ota_fd spreads by 1.03 mV (one sigma, seeds 1 to 30, ota_fd bench at tt, ss_hot, ff_cold and fs_hot) against the 0.6 mV that keeps its share of the frequency spread at code 0 near 2.5% at ff_cold. A pair of 800 um2 a device reached 0.66 mV but left code 63 at fs_hot at 8.363 MHz, and a loop fast enough to restore it cost phase margin at ss_rc_low and ff_hot_low. Sixteen recorded attempts (doc/design_notes.md, "OTA offset against the loop's bandwidth"); attempt 16 is built |
-| `mismatch_sets_not_run` | not run: the make corners sets of this release (block benches at 30 seeds, the whole oscillator at 16 seeds at tt and 8 at ss_hot, ff_cold, ss_hot_high and fs_hot, and the trim bench at 8 seeds at ff_cold and fs_hot) and the mismatch budget table that tcl/corners_report.tcl builds from them were not run on the present cells, so doc/corners.md still shows the sets of the former cells and the targets of the budget (sigma of at most 3% at code 0 and 2% at code 63, and the 4-sigma trim rule) are not judged. The block figures of the ota_fd, ptat and dac6 benches at 30 seeds are in doc/design_notes.md |
+| `mismatch_sets_not_run` | not run: the make corners sets of this release (block benches at 30 seeds, the whole oscillator at 16 seeds at tt and 8 at ss_hot, ff_cold, ss_hot_high and fs_hot, and the trim bench at 8 seeds at ff_cold and fs_hot, which ran once outside make corners, see trim_eight_seeds) and the mismatch budget table that tcl/corners_report.tcl builds from them were not run on the present cells, so doc/corners.md still shows the sets of the former cells and the targets of the budget (sigma of at most 3% at code 0 and 2% at code 63, and the 4-sigma trim rule) are not judged. The block figures of the ota_fd, ptat and dac6 benches at 30 seeds are in doc/design_notes.md |
+| `trim_eight_seeds` | unmet: the trim bench at seeds 1 to 8 at ff_cold and fs_hot (make corners set, run once on the present cells, doc/design_notes.md "Trim at 8 seeds at ff_cold and fs_hot") trimmed all 8 samples at ff_cold and 6 at fs_hot within 7.85 to 8.09 MHz on transistors, but fs_hot samples 3 and 8 gave no figure because code 0 runs below 3 MHz there and the bench's 1 us stretch holds fewer than three periods, and the model read 1.31% (ff_cold sample 5) and 1.22% (fs_hot sample 6) above the transistors against the budget's 1.2%. The code-0 stretch is to grow to about 1.3 us; no attempt is recorded yet |

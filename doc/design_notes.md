@@ -312,3 +312,7 @@ At ff_cold sample 1 on the new cells the fit read the low threshold at 0.326 V a
 ## Dc sweeps slow under the kit's start-up file
 
 The first clean-clone CI run of the refitted model took 194 CPU minutes against 150, and the trim bench alone 97. In it the three dc sweeps of the code took about 3 minutes of each trim run at ff_cold, while the same deck ran them in 26 s outside signoff. signoff starts ngspice with the kit's `ngbehavior=hsa`, under which the sweep over every code, each point a jump of the transmission-gate tree, took 87 s for 64 codes (a development deck at ff_cold). The string carries no current into the tree, so one operating point now gives the level of every tap, and the conductance sweeps visit every ninth code. A settling time of 0.45 us after each code step of the transient was tried as well and left the periods at ss_hot spread by up to 2% and VC1 - VC2 at the chosen code 3 mV short of its table, which the trim bench's draw check caught at all four samples (trim bench development run at ss_hot), so the steps keep their 0.7 us and only the window at the chosen code is shorter, 0.6 us.
+
+## Trim at 8 seeds at ff_cold and fs_hot
+
+The trim bench of signoff/corners.toml ran at seeds 1 to 8 at ff_cold and fs_hot on the cells of commit c1d76c2 (`signoff sim signoff/corners.toml trim --corner ff_cold,fs_hot --samples 8 -j 8`, 60 CPU minutes). Every ff_cold sample trimmed, with the model at 7.91 to 8.03 MHz, the transistors at 7.85 to 8.02 MHz and codes 10 to 14. Six fs_hot samples trimmed, with the model at 7.95 to 8.04 MHz, the transistors at 7.86 to 8.09 MHz and codes 51 to 59. The model read 1.31% above the transistors at ff_cold sample 5 and 1.22% at fs_hot sample 6, beyond the 1.2% of the project's budget rows, though the transistors stayed within 7.85 to 8.09 MHz. Samples 3 and 8 at fs_hot gave no figure. Their code-0 stretch of 1 us held fewer than three periods, because code 0 runs below 3 MHz there, and the bench failed as it must. Code 63 at fs_hot reached only 8.42 MHz at sample 1, which the search still met at code 59. The stretch at code 0 must grow to about 1.3 us to hold three periods at 2.5 MHz, and neither change was made in this release.
