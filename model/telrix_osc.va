@@ -100,7 +100,7 @@ module telrix_osc(VDD, VSS, VREFP, VREFN, IBIAS, EN, CODE5, CODE4, CODE3, CODE2,
     // g_n follows from the EKV currents of the four devices; the chapter prints
     // the difference of the two products in its last term, the devices give the sum.
     // A correction linear in vc1 - vc2 meets the g_n that the quad's own dc
-    // sweeps give, which the form with one threshold misses by up to 12% under
+    // sweeps give, which the form with one threshold misses by 5% to 14% under
     // mismatch.
     g = a * vp1 - b * vp2 + (b - a) * vcm_in;
     gn = (gn_scale + gn_slope * dv_selected) * (a * vp1 + b * vp2 - (a + b) * vcm_ground);

@@ -70,9 +70,9 @@ proc load_cell {folder} {
 # string's table, and three dc sweeps over every ninth code give the quad's
 # conductances on the oscillator's own instances: the virtual grounds are
 # forced to 0.35 V, the decision is held low and then high, and the last
-# sweep splits the grounds by 10 mV. The
-# transient then visits the codes of the schedule and, for the trim bench,
-# pauses while the model search picks the code it ends at.
+# sweep splits the grounds by 10 mV. The transient then visits the codes of
+# the schedule and, for the trim bench, pauses while the model search picks
+# the code it ends at.
 # Tie the decision and the integrator outputs down for the sweeps only. Left
 # free, the loop has no static state that Newton finds, and a sweep fell back
 # to a transient operating point that ran for minutes.
