@@ -47,7 +47,7 @@ C {devices/lab_pin.sym} 20 630 0 1 {name=l21 lab=tail1}
 C {devices/lab_pin.sym} -20 600 0 0 {name=l22 lab=IB}
 C {devices/lab_pin.sym} 20 570 0 1 {name=l23 lab=VDD}
 C {devices/lab_pin.sym} 20 600 0 1 {name=l24 lab=VDD}
-T {tail 40 uA} 40 555 0 0 0.2 0.2 {}
+T {tail 80 uA, first pole against the larger pair} 40 555 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 440 600 0 0 {name=MTAIL12 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 460 630 0 1 {name=l25 lab=tail1}
 C {devices/lab_pin.sym} 420 600 0 0 {name=l26 lab=IB}
@@ -63,23 +63,43 @@ C {devices/lab_pin.sym} 1340 630 0 1 {name=l33 lab=tail1}
 C {devices/lab_pin.sym} 1300 600 0 0 {name=l34 lab=IB}
 C {devices/lab_pin.sym} 1340 570 0 1 {name=l35 lab=VDD}
 C {devices/lab_pin.sym} 1340 600 0 1 {name=l36 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 800 0 0 {name=MPRE1A L=0.35 W=16 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1760 600 0 0 {name=MTAIL15 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1780 630 0 1 {name=l201 lab=tail1}
+C {devices/lab_pin.sym} 1740 600 0 0 {name=l202 lab=IB}
+C {devices/lab_pin.sym} 1780 570 0 1 {name=l203 lab=VDD}
+C {devices/lab_pin.sym} 1780 600 0 1 {name=l204 lab=VDD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2200 600 0 0 {name=MTAIL16 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 2220 630 0 1 {name=l205 lab=tail1}
+C {devices/lab_pin.sym} 2180 600 0 0 {name=l206 lab=IB}
+C {devices/lab_pin.sym} 2220 570 0 1 {name=l207 lab=VDD}
+C {devices/lab_pin.sym} 2220 600 0 1 {name=l208 lab=VDD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2640 600 0 0 {name=MTAIL17 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 2660 630 0 1 {name=l209 lab=tail1}
+C {devices/lab_pin.sym} 2620 600 0 0 {name=l210 lab=IB}
+C {devices/lab_pin.sym} 2660 570 0 1 {name=l211 lab=VDD}
+C {devices/lab_pin.sym} 2660 600 0 1 {name=l212 lab=VDD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3080 600 0 0 {name=MTAIL18 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 3100 630 0 1 {name=l213 lab=tail1}
+C {devices/lab_pin.sym} 3060 600 0 0 {name=l214 lab=IB}
+C {devices/lab_pin.sym} 3100 570 0 1 {name=l215 lab=VDD}
+C {devices/lab_pin.sym} 3100 600 0 1 {name=l216 lab=VDD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 800 0 0 {name=MPRE1A L=0.5 W=120 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 830 0 1 {name=l37 lab=pa}
 C {devices/lab_pin.sym} -20 800 0 0 {name=l38 lab=INN}
 C {devices/lab_pin.sym} 20 770 0 1 {name=l39 lab=tail1}
 C {devices/lab_pin.sym} 20 800 0 1 {name=l40 lab=VDD}
-T {moderate inversion, gain near 5, small gate load on the integrator} 40 755 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 440 800 0 0 {name=MPRE1B L=0.35 W=16 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {60 um2 a device, 2.8 mV offset (one sigma), gain near 6} 40 755 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 440 800 0 0 {name=MPRE1B L=0.5 W=120 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 460 830 0 1 {name=l41 lab=pb}
 C {devices/lab_pin.sym} 420 800 0 0 {name=l42 lab=INP}
 C {devices/lab_pin.sym} 460 770 0 1 {name=l43 lab=tail1}
 C {devices/lab_pin.sym} 460 800 0 1 {name=l44 lab=VDD}
-C {sky130_fd_pr/res_high_po.sym} 880 800 0 0 {name=RLOAD1A W=0.35 L=21 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 880 800 0 0 {name=RLOAD1A W=0.69 L=14.5 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 880 770 0 0 {name=l45 lab=pa}
 C {devices/lab_pin.sym} 880 830 0 0 {name=l46 lab=VSS}
 C {devices/lab_pin.sym} 860 800 0 0 {name=l47 lab=VSS}
-T {about 20 kohm, keeps the pair out of triode at fs and 125 C} 920 755 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1320 800 0 0 {name=RLOAD1B W=0.35 L=21 model=res_high_po spiceprefix=X mult=1}
+T {7.5 kohm, 0.30 V at tt and 0.38 V at fs and 125 C, so the pair stays saturated at the lower threshold} 920 755 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1320 800 0 0 {name=RLOAD1B W=0.69 L=14.5 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1320 770 0 0 {name=l48 lab=pb}
 C {devices/lab_pin.sym} 1320 830 0 0 {name=l49 lab=VSS}
 C {devices/lab_pin.sym} 1300 800 0 0 {name=l50 lab=VSS}
@@ -105,22 +125,22 @@ C {devices/lab_pin.sym} 1340 1230 0 1 {name=l63 lab=tail2}
 C {devices/lab_pin.sym} 1300 1200 0 0 {name=l64 lab=IB}
 C {devices/lab_pin.sym} 1340 1170 0 1 {name=l65 lab=VDD}
 C {devices/lab_pin.sym} 1340 1200 0 1 {name=l66 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1400 0 0 {name=MPRE2A L=0.35 W=16 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1400 0 0 {name=MPRE2A L=0.5 W=32 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 1430 0 1 {name=l67 lab=qa}
 C {devices/lab_pin.sym} -20 1400 0 0 {name=l68 lab=pa}
 C {devices/lab_pin.sym} 20 1370 0 1 {name=l69 lab=tail2}
 C {devices/lab_pin.sym} 20 1400 0 1 {name=l70 lab=VDD}
-T {same pair, shorter loads keep it out of triode at fs and 125 C} 40 1355 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 440 1400 0 0 {name=MPRE2B L=0.35 W=16 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {16 um2, its offset divided by the first gain} 40 1355 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 440 1400 0 0 {name=MPRE2B L=0.5 W=32 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 460 1430 0 1 {name=l71 lab=qb}
 C {devices/lab_pin.sym} 420 1400 0 0 {name=l72 lab=pb}
 C {devices/lab_pin.sym} 460 1370 0 1 {name=l73 lab=tail2}
 C {devices/lab_pin.sym} 460 1400 0 1 {name=l74 lab=VDD}
-C {sky130_fd_pr/res_high_po.sym} 880 1400 0 0 {name=RLOAD2A W=0.35 L=24 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 880 1400 0 0 {name=RLOAD2A W=0.35 L=20 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 880 1370 0 0 {name=l75 lab=qa}
 C {devices/lab_pin.sym} 880 1430 0 0 {name=l76 lab=VSS}
 C {devices/lab_pin.sym} 860 1400 0 0 {name=l77 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 1320 1400 0 0 {name=RLOAD2B W=0.35 L=24 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1320 1400 0 0 {name=RLOAD2B W=0.35 L=20 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1320 1370 0 0 {name=l78 lab=qb}
 C {devices/lab_pin.sym} 1320 1430 0 0 {name=l79 lab=VSS}
 C {devices/lab_pin.sym} 1300 1400 0 0 {name=l80 lab=VSS}
@@ -152,13 +172,13 @@ C {devices/lab_pin.sym} 460 2030 0 1 {name=l97 lab=x}
 C {devices/lab_pin.sym} 420 2000 0 0 {name=l98 lab=qa}
 C {devices/lab_pin.sym} 460 1970 0 1 {name=l99 lab=tail3}
 C {devices/lab_pin.sym} 460 2000 0 1 {name=l100 lab=VDD}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 880 2000 0 0 {name=MMIRA L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 880 2000 0 0 {name=MMIRA L=0.35 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 900 1970 0 1 {name=l101 lab=m}
 C {devices/lab_pin.sym} 860 2000 0 0 {name=l102 lab=m}
 C {devices/lab_pin.sym} 900 2030 0 1 {name=l103 lab=VSS}
 C {devices/lab_pin.sym} 900 2000 0 1 {name=l104 lab=VSS}
-T {mirror, decision node near 0.7 V at balance} 920 1955 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1320 2000 0 0 {name=MMIRB L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {wide and short, decision node near 0.67 V leaves the pair 0.19 V at fs and 125 C} 920 1955 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1320 2000 0 0 {name=MMIRB L=0.35 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1340 1970 0 1 {name=l105 lab=x}
 C {devices/lab_pin.sym} 1300 2000 0 0 {name=l106 lab=m}
 C {devices/lab_pin.sym} 1340 2030 0 1 {name=l107 lab=VSS}
@@ -180,13 +200,13 @@ C {devices/lab_pin.sym} 900 2430 0 1 {name=l117 lab=xb}
 C {devices/lab_pin.sym} 860 2400 0 0 {name=l118 lab=IB}
 C {devices/lab_pin.sym} 900 2370 0 1 {name=l119 lab=VDD}
 C {devices/lab_pin.sym} 900 2400 0 1 {name=l120 lab=VDD}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1320 2400 0 0 {name=MCSN1 L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1320 2400 0 0 {name=MCSN1 L=0.35 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1340 2370 0 1 {name=l121 lab=xb}
 C {devices/lab_pin.sym} 1300 2400 0 0 {name=l122 lab=x}
 C {devices/lab_pin.sym} 1340 2430 0 1 {name=l123 lab=VSS}
 C {devices/lab_pin.sym} 1340 2400 0 1 {name=l124 lab=VSS}
 T {copies of the mirror, trips where the decision stage balances} 1360 2355 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1760 2400 0 0 {name=MCSN2 L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1760 2400 0 0 {name=MCSN2 L=0.35 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1780 2370 0 1 {name=l125 lab=xb}
 C {devices/lab_pin.sym} 1740 2400 0 0 {name=l126 lab=x}
 C {devices/lab_pin.sym} 1780 2430 0 1 {name=l127 lab=VSS}

@@ -316,3 +316,18 @@ The first clean-clone CI run of the refitted model took 194 CPU minutes against 
 ## Trim at 8 seeds at ff_cold and fs_hot
 
 The trim bench of signoff/corners.toml ran at seeds 1 to 8 at ff_cold and fs_hot on the cells of commit c1d76c2 (`signoff sim signoff/corners.toml trim --corner ff_cold,fs_hot --samples 8 -j 8`, 60 CPU minutes). Every ff_cold sample trimmed, with the model at 7.91 to 8.03 MHz, the transistors at 7.85 to 8.02 MHz and codes 10 to 14. Six fs_hot samples trimmed, with the model at 7.95 to 8.04 MHz, the transistors at 7.86 to 8.09 MHz and codes 51 to 59. The model read 1.31% above the transistors at ff_cold sample 5 and 1.22% at fs_hot sample 6, beyond the 1.2% of the project's budget rows, though the transistors stayed within 7.85 to 8.09 MHz. Samples 3 and 8 at fs_hot gave no figure. Their code-0 stretch of 1 us held fewer than three periods, because code 0 runs below 3 MHz there, and the bench failed as it must. Code 63 at fs_hot reached only 8.42 MHz at sample 1, which the search still met at code 59. The stretch at code 0 must grow to about 1.3 us to hold three periods at 2.5 MHz, and neither change was made in this release.
+
+## Comparator trip points apart at fs_hot
+
+Under mismatch the comparator's offset at the lower threshold differed from that at the upper one by 8.2 mV (one sigma, seeds 1 to 30) at fs_hot, 1.2 mV at ff_hot_low and no more than 0.3 mV at the other corners, and the offset itself spread by 6.0 to 6.6 mV at the corners and by 9.5 and 16.6 mV at the two thresholds at fs_hot. The ramp's swing is the threshold gap plus that difference, so a sample's period moved with it, and one sample of another seed ran code 63 at 7.235 MHz at fs_hot. At fs_hot the first preamplifier's loads, 22.5 kohm at tt, read 28 kohm (high resistor corner at 125 C) and sat at 0.56 V, while this kit's fast lvt PMOS put the tail only 0.37 V above the inputs. The pair then had 0.15 V from source to drain at the upper threshold and 0.10 V at the lower one, and the stage's gain fell from 1.26 to 0.64, so the offset of the later stages reached the input undivided and twice as large at the lower threshold.
+
+The first preamplifier now runs 80 uA into 7.5 kohm loads of twice the width, which sit at 0.30 V at tt and 0.38 V at fs_hot, and its pair is 120 um by 0.5 um (60 um2 a device) against 16 um by 0.35 um. At fs_hot the pair keeps 0.33 V and 0.25 V and a gain of 3.7 and 3.4 at the two thresholds. The second pair is 32 um by 0.5 um on 21 kohm loads, which leave its drains at 0.43 V at tt and 0.54 V at fs_hot, and the decision stage's NMOS mirror is 2 um by 0.35 um against 1 um by 0.5 um, so its diode sits at 0.67 V and the decision pair keeps 0.19 V at fs_hot. The supply current at tt rose from 0.703 to 0.745 mA (osc bench at tt on a development netlist of an earlier sizing with a 12 um2 second pair).
+
+| Comparator | offset sigma, tt to ss_cold (mV) | offset sigma, crossings (mV) | difference sigma, worst (mV) | delay at ss_hot, rise and fall (ns) | delay at fs_hot (ns) |
+|---|---|---|---|---|---|
+| former | 6.0 to 6.2 | 6.0 to 9.5, 16.6 at fs_hot low | 8.15 (fs_hot) | 2.72, 2.17 | 3.46, 3.20 |
+| first pair 40 um2, loads 0.27 V | 2.5 to 2.7 | 2.4 to 3.4 | 0.08 (fs_hot) | 2.57, 2.25 | 2.47, 2.30 |
+| first pair 60 um2, second 12 um2 | 2.45 to 2.86 | 2.30 to 3.69 | 0.10 (fs_hot) | 2.76, 2.40 | 2.67, 2.52 |
+| built, second pair 16 um2, loads 0.30 V | 2.5 | 3.0 to 3.3 | 0.16 (fs_hot) | 2.87, 2.52 | 2.69, 2.55 |
+
+Each row comes from development decks of the comparator alone with its bias cell, offsets by bisection of operating points at seeds 1 to 30 and delays from a 2 mV/ns ramp with mismatch off, under the kit's hsa start-up as signoff runs it. The second and built rows ran at tt and the three worst crossings only for their offsets. A wider mirror of 4 um by 0.5 um added 0.5 ns at every corner, and a larger second stage current added offset without speed. With the first sizing the whole oscillator ran 8.074 MHz at code 32 at tt against 8.111 MHz, and code 63 reached 8.729 MHz at fs_hot against 8.607 MHz and 16.943 MHz at ff_cold against 17.061 MHz (osc and range benches, `signoff sim` on that development netlist).
