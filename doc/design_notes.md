@@ -319,15 +319,15 @@ The trim bench of signoff/corners.toml ran at seeds 1 to 8 at ff_cold and fs_hot
 
 ## Comparator trip points apart at fs_hot
 
-Under mismatch the comparator's offset at the lower threshold differed from that at the upper one by 8.2 mV (one sigma, seeds 1 to 30) at fs_hot, 1.2 mV at ff_hot_low and no more than 0.3 mV at the other corners, and the offset itself spread by 6.0 to 6.6 mV at the corners and by 9.5 and 16.6 mV at the two thresholds at fs_hot. The ramp's swing is the threshold gap plus that difference, so a sample's period moved with it, and one sample of another seed ran code 63 at 7.235 MHz at fs_hot. At fs_hot the first preamplifier's loads, 22.5 kohm at tt, read 28 kohm (high resistor corner at 125 C) and sat at 0.56 V, while this kit's fast lvt PMOS put the tail only 0.37 V above the inputs. The pair then had 0.15 V from source to drain at the upper threshold and 0.10 V at the lower one, and the stage's gain fell from 1.26 to 0.64, so the offset of the later stages reached the input undivided and twice as large at the lower threshold.
+Under mismatch the comparator's offset at the lower threshold differed from that at the upper one by 8.2 mV (one sigma, seeds 1 to 30) at fs_hot, 1.2 mV at ff_hot_low and no more than 0.3 mV at the other corners and crossings, and the offset itself spread by 6.0 to 7.2 mV there and by 9.5 and 16.6 mV at the two thresholds at fs_hot. The ramp's swing is the threshold gap plus that difference, so a sample's period moved with it, and one sample of another seed ran code 63 at 7.235 MHz at fs_hot. At fs_hot the first preamplifier's loads, 22.5 kohm at tt, read 28 kohm (high resistor corner at 125 C) and sat at 0.56 V, while this kit's fast lvt PMOS put the tail only 0.37 V above the inputs. The pair then had 0.15 V from source to drain at the upper threshold and 0.10 V at the lower one, and the stage's gain fell from 1.26 to 0.64, so the offset of the later stages reached the input undivided and twice as large at the lower threshold.
 
 The first preamplifier now runs 80 uA into 7.5 kohm loads of twice the width, which sit at 0.30 V at tt and 0.38 V at fs_hot, and its pair is 120 um by 0.5 um (60 um2 a device) against 16 um by 0.35 um. At fs_hot the pair keeps 0.33 V and 0.25 V and a gain of 3.7 and 3.4 at the two thresholds. The second pair is 32 um by 0.5 um on 21 kohm loads, which leave its drains at 0.43 V at tt and 0.54 V at fs_hot, and the decision stage's NMOS mirror is 2 um by 0.35 um against 1 um by 0.5 um, so its diode sits at 0.67 V and the decision pair keeps 0.19 V at fs_hot. The supply current at tt rose from 0.703 to 0.745 mA (osc bench at tt on a development netlist of an earlier sizing with a 12 um2 second pair).
 
 | Comparator | offset sigma, tt to ss_cold (mV) | offset sigma, crossings (mV) | difference sigma, worst (mV) | delay at ss_hot, rise and fall (ns) | delay at fs_hot (ns) |
 |---|---|---|---|---|---|
-| former | 6.0 to 6.2 | 6.0 to 9.5, 16.6 at fs_hot low | 8.15 (fs_hot) | 2.72, 2.17 | 3.46, 3.20 |
+| former | 6.0 to 6.3 | 6.0 to 7.2, and 9.5 and 16.6 at fs_hot | 8.15 (fs_hot) | 2.72, 2.17 | 3.46, 3.20 |
 | first pair 40 um2, loads 0.27 V | 2.5 to 2.7 | 2.4 to 3.4 | 0.08 (fs_hot) | 2.57, 2.25 | 2.47, 2.30 |
 | first pair 60 um2, second 12 um2 | 2.45 to 2.86 | 2.30 to 3.69 | 0.10 (fs_hot) | 2.76, 2.40 | 2.67, 2.52 |
-| built, second pair 16 um2, loads 0.30 V | 2.5 | 3.0 to 3.3 | 0.16 (fs_hot) | 2.87, 2.52 | 2.69, 2.55 |
+| built, second pair 16 um2, loads 0.30 V | 2.25 to 2.60 | 2.13 to 3.25 | 0.16 (fs_hot), 0.01 elsewhere | 2.87, 2.52 | 2.69, 2.55 |
 
-Each row comes from development decks of the comparator alone with its bias cell, offsets by bisection of operating points at seeds 1 to 30 and delays from a 2 mV/ns ramp with mismatch off, under the kit's hsa start-up as signoff runs it. The second and built rows ran at tt and the three worst crossings only for their offsets. A wider mirror of 4 um by 0.5 um added 0.5 ns at every corner, and a larger second stage current added offset without speed. With the first sizing the whole oscillator ran 8.074 MHz at code 32 at tt against 8.111 MHz, and code 63 reached 8.729 MHz at fs_hot against 8.607 MHz and 16.943 MHz at ff_cold against 17.061 MHz (osc and range benches, `signoff sim` on that development netlist).
+Each row comes from development decks of the comparator alone with its bias cell, offsets by bisection of operating points at seeds 1 to 30 and delays from a 2 mV/ns ramp with mismatch off, under the kit's hsa start-up as signoff runs it. The second row ran its offsets at tt and the three worst crossings only, and every other row at the four corners and six crossings of make corners. The built comparator's offset spreads most at fs_hot (3.11 and 3.25 mV), ff_hot_low (3.15 mV) and ss_rc_low (3.03 mV), a little above the 3 mV aim, where the hot fast or low-resistance corners lower the first stage's gain. A wider mirror of 4 um by 0.5 um added 0.5 ns at every corner, and a larger second stage current added offset without speed. With the first sizing the whole oscillator ran 8.074 MHz at code 32 at tt against 8.111 MHz, and code 63 reached 8.729 MHz at fs_hot against 8.607 MHz and 16.943 MHz at ff_cold against 17.061 MHz (osc and range benches, `signoff sim` on that development netlist).
