@@ -39,6 +39,8 @@ module telrix_osc(VDD, VSS, VREFP, VREFN, IBIAS, EN, CODE5, CODE4, CODE3, CODE2,
   parameter real tau_comparator = 3e-9 from (0:inf);
   parameter real v_overdrive = 0.5e-3;
   parameter real v_decision = 0.2e-3 from (0:inf);
+  parameter real v_offset = 0;
+  parameter real v_offset_difference = 0;
 
   // enable, start timer, output and supply
   parameter real t_start = 1.8e-6 from (0:inf);
@@ -54,7 +56,7 @@ module telrix_osc(VDD, VSS, VREFP, VREFN, IBIAS, EN, CODE5, CODE4, CODE3, CODE2,
   real vdd, half, enable, ready, state;
   real bit_0, bit_1, bit_2, bit_3, bit_4, bit_5, dv_selected, vc2;
   real n1, n2, vp1, vp2, beta1, beta2, a, b, g, gn;
-  real vin_applied, threshold, outp, target;
+  real vin_applied, threshold, offset, outp, target;
   integer i;
 
   analog function real smooth_step;
@@ -118,10 +120,11 @@ module telrix_osc(VDD, VSS, VREFP, VREFN, IBIAS, EN, CODE5, CODE4, CODE3, CODE2,
     I(error) <+ g_scale * (V(error) - V(ramp) / a0 - ddt(V(ramp)) / wu + state * vos);
 
     // comparator as a first-order lag after a smooth decision, which comes
-    // once outp has passed the threshold by the overdrive; a slower ramp
-    // takes longer to reach it
+    // once outp has passed the trip point, the threshold plus the offset at
+    // that threshold, by the overdrive; a slower ramp takes longer to reach it
+    offset = v_offset - 0.5 * state * v_offset_difference;
     outp = vcm_out + 0.5 * V(ramp);
-    target = enable * (-tanh((outp - threshold - state * v_overdrive) / v_decision)) + (1 - enable);
+    target = enable * (-tanh((outp - threshold - offset - state * v_overdrive) / v_decision)) + (1 - enable);
     I(lag) <+ g_scale * (tau_comparator * ddt(V(lag)) + V(lag) - target);
 
     // start timer holds clkout low after enable

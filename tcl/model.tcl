@@ -108,8 +108,8 @@ proc model::slice {times values from to} {
     return $out
 }
 
-# mean delay from the model's outp meeting vth_high (rising) or vth_low
-# (falling) on the line before each turn to the turn itself
+# mean delay from the model's outp meeting the high trip point (rising) or
+# the low one (falling) on the line before each turn to the turn itself
 proc model::turn_delay {phase vth_high vth_low} {
     set delays {}
     foreach turn [dict get $phase turns] {
@@ -138,10 +138,58 @@ proc model::time_mean {pairs} {
     return [expr {$area / $span}]
 }
 
-# Figures of one settled stretch of the running oscillator, from to to (s).
-# The ramp figures come from the middle half of each half period, clear of
-# the switch and chopper transients at the reversals.
-proc model::phase_figures {table from to vdd} {
+# edges of Q within a stretch, both ways
+proc model::edges {times q from to vdd} {
+    set edges [lsort -real [concat \
+        [measure::crossings $times $q [expr {$vdd / 2}] rise] \
+        [measure::crossings $times $q [expr {$vdd / 2}] fall]]]
+    return [lmap t $edges {expr {$t > $from && $t < $to ? $t : [continue]}}]
+}
+
+# whole periods from the first edge on, and the last three whole periods
+proc model::periods {edges} {
+    set periods {}
+    for {set i 2} {$i < [llength $edges]} {incr i 2} {
+        lappend periods [expr {[lindex $edges $i] - [lindex $edges $i-2]}]
+    }
+    set last {}
+    for {set i [expr {[llength $edges] - 1}]} {$i >= 2 && [llength $last] < 3} {incr i -2} {
+        lappend last [expr {[lindex $edges $i] - [lindex $edges $i-2]}]
+    }
+    return [list $periods $last]
+}
+
+# frequency of the transistors over a stretch (MHz), before any fit step
+proc model::window_frequency {table from to vdd} {
+    set edges [edges [measure::scale $table] [measure::column $table v(xdut.q)] $from $to $vdd]
+    if {[llength $edges] < 3} {
+        error "from [format %.3g $from] s to [format %.3g $to] s: [llength $edges] edges of Q, a whole period needs 3"
+    }
+    return [expr {1e-6 / [mean [lindex [periods $edges] 0]]}]
+}
+
+# The trim reaches 7.76 to 8.24 MHz only if code 63 runs at 7.76 MHz or
+# more and code 0 at 8.24 MHz or less.
+proc model::check_range {freq_code0 freq_code63} {
+    if {$freq_code63 < 7.76 || $freq_code0 > 8.24} {
+        error [format "the sample is out of the trim's range: code 0 runs at %.4f MHz and code 63 at %.4f MHz on the transistors, against at most 8.24 MHz at code 0 and at least 7.76 MHz at code 63" $freq_code0 $freq_code63]
+    }
+}
+
+# the last three periods of a stretch agree within 0.1%
+proc model::check_settled {phase} {
+    set spread [dict get $phase settle_spread_pct]
+    if {$spread > 0.1} {
+        error [format "from %.3g s to %.3g s: the last three periods spread by %.3f%%, more than 0.1%%, so the stretch has not settled" [dict get $phase from] [dict get $phase to] $spread]
+    }
+}
+
+# Figures of one settled stretch of the running oscillator, from to to (s),
+# with the comparator's offsets at the high and low thresholds (V). The ramp
+# figures come from the middle half of each half period, clear of the switch
+# and chopper transients at the reversals.
+proc model::phase_figures {table from to vdd {offsets {0.0 0.0}}} {
+    lassign $offsets offset_high offset_low
     set times [measure::scale $table]
     foreach {key name} {
         q v(xdut.q) clock v(clkout) outp v(xdut.outp) outn v(xdut.outn)
@@ -151,10 +199,7 @@ proc model::phase_figures {table from to vdd} {
         set column($key) [measure::column $table $name]
     }
 
-    set edges [lsort -real [concat \
-        [measure::crossings $times $column(q) [expr {$vdd / 2}] rise] \
-        [measure::crossings $times $column(q) [expr {$vdd / 2}] fall]]]
-    set edges [lmap t $edges {expr {$t > $from && $t < $to ? $t : [continue]}}]
+    set edges [edges $times $column(q) $from $to $vdd]
     if {[llength $edges] < 7} {
         error "from [format %.3g $from] s to [format %.3g $to] s: [llength $edges] edges of Q, at least 7 (three periods) are needed"
     }
@@ -212,10 +257,7 @@ proc model::phase_figures {table from to vdd} {
     }
 
     set first [lindex $edges 0]
-    set periods {}
-    for {set i 2} {$i < [llength $edges]} {incr i 2} {
-        lappend periods [expr {[lindex $edges $i] - [lindex $edges $i-2]}]
-    }
+    lassign [periods $edges] periods settling
     set period [mean $periods]
 
     foreach key {slope vx vin cm_in cm_ground cm_out dv} {
@@ -227,7 +269,7 @@ proc model::phase_figures {table from to vdd} {
 
     # Turns of the ramp, where the lines through the middle of two ramps meet,
     # each with the line before it. The delay in place runs from outp meeting
-    # a threshold on that line to the turn (proc turn_delay), and holds the
+    # a trip point on that line to the turn (proc turn_delay), and holds the
     # comparator, the buffer, the switches and the integrator's own settling
     # at the reversal.
     set turns {}
@@ -238,40 +280,45 @@ proc model::phase_figures {table from to vdd} {
         lappend turns [list $turn $slope_before $intercept_before $end_before]
     }
 
-    # Take each threshold where outp first meets the comparator's own input
-    # after the middle of the ramp before a turn. That node rings beyond the
-    # divider taps after each reversal and is still settling when the ramp
-    # arrives, and as the switches turn over it can pass outp again. The
-    # output common mode moves with the ramp, since the quad's common-mode
-    # current reverses with the state, so each level is taken in the model's
-    # terms, the common mode plus half the differential output at that instant.
+    # Take each trip point where outp first meets the comparator's own input
+    # plus the offset at that threshold, after the middle of the ramp before a
+    # turn. That node rings beyond the divider taps after each reversal and is
+    # still settling when the ramp arrives, and as the switches turn over it
+    # can pass outp again. The output common mode moves with the ramp, since
+    # the quad's common-mode current reverses with the state, so each level is
+    # taken in the model's terms, the common mode plus half the differential
+    # output at that instant. The threshold is that level less the offset. A
+    # crossing where the node steps by 5 mV within 1 ns is the node's own
+    # reversal, not the ramp meeting the trip point.
     set common [time_mean [slice $times $cm_out $first $last]]
-    set overdrive [lmap p $column(outp) v $column(vth) {expr {$p - $v}}]
-    set crossings(rise) [measure::crossings $times $overdrive 0 rise]
-    set crossings(fall) [measure::crossings $times $overdrive 0 fall]
-    set levels(rise) {}
-    set levels(fall) {}
+    foreach edge {rise fall} offset [list $offset_high $offset_low] {
+        set overdrive [lmap p $column(outp) v $column(vth) {expr {$p - $v - $offset}}]
+        set crossings($edge) [measure::crossings $times $overdrive 0 $edge]
+        set levels($edge) {}
+    }
     foreach turn $turns {
         lassign $turn t slope intercept end
         set edge [expr {$slope > 0 ? "rise" : "fall"}]
         foreach crossing $crossings($edge) {
-            if {$crossing > $end && $crossing < $t} {
+            if {$crossing > $end && $crossing < $t && abs([interpolate $times $column(vth) $crossing]
+                    - [interpolate $times $column(vth) [expr {$crossing - 1e-9}]]) < 5e-3} {
                 lappend levels($edge) [expr {$common + 0.5 * [interpolate $times $vo $crossing]}]
                 break
             }
         }
     }
-    foreach edge {rise fall} key {vth_high vth_low} {
+    foreach edge {rise fall} key {vth_high vth_low} offset [list $offset_high $offset_low] {
         if {[llength $levels($edge)] < 2} {
-            error "from [format %.3g $from] s to [format %.3g $to] s: outp meets the threshold before a turn on its ${edge} [llength $levels($edge)] times"
+            error "from [format %.3g $from] s to [format %.3g $to] s: outp meets the trip point before a turn on its ${edge} [llength $levels($edge)] times"
         }
-        set threshold($key) [mean $levels($edge)]
+        set threshold($key) [expr {[mean $levels($edge)] - $offset}]
     }
 
     set figures [dict create \
         from $from to $to periods [llength $periods] turns $turns \
         freq_mhz [expr {1e-6 / $period}] \
         period_spread_pct [expr {100 * ([tcl::mathfunc::max {*}$periods] - [tcl::mathfunc::min {*}$periods]) / $period}] \
+        settle_spread_pct [expr {100 * ([tcl::mathfunc::max {*}$settling] - [tcl::mathfunc::min {*}$settling]) / [mean $settling]}] \
         slope [expr {($up(slope) - $down(slope)) / 2}] \
         vx [expr {($up(vx) - $down(vx)) / 2}] \
         vin [expr {($up(vin) - $down(vin)) / 2}] \
@@ -445,8 +492,10 @@ proc model::least_squares {residuals parameters names ranges what} {
             break
         }
     }
+    # compare as numbers, since a bound written 50e-9 reads back as 5e-08
     foreach name $names range $ranges {
-        if {[dict get $parameters $name] in $range} {
+        lassign $range low high
+        if {[dict get $parameters $name] <= $low || [dict get $parameters $name] >= $high} {
             error "$what: $name sits on its bound [dict get $parameters $name]"
         }
     }
@@ -537,24 +586,161 @@ proc model::delay_of {tau overdrive turn} {
     return [expr {($ramp - $last * $t) / ($slope - $last)}]
 }
 
-# lag and overdrive of the comparator that meet the delays in place at codes
-# 0 and 63, each at its own conductances and reference
-proc model::fit_comparator {turns measured} {
-    set residuals [list apply {{turns measured parameters} {
-        lmap turn $turns delay $measured {
-            expr {[model::delay_of [dict get $parameters tau_comparator] [dict get $parameters v_overdrive] $turn] / $delay - 1}
+# The model's delay from outp passing the trip point on a ramp of the given
+# slope (V/s) to its lag crossing zero, where the switches reverse. Once the
+# decision has passed its width the lag decays alone, so the rest is exact.
+proc model::lag_delay {tau overdrive slope} {
+    variable decision_width
+    set width $decision_width
+    set h [expr {min($tau / 20, $width / $slope / 10)}]
+    set t [expr {($overdrive - 8 * $width) / $slope}]
+    set settled [expr {(abs($overdrive) + 8 * $width) / $slope}]
+    set lag 1.0
+    set rate {{tau overdrive width slope t lag} {
+        expr {(-tanh(($slope * $t - tanh($lag / 0.1) * $overdrive) / $width) - $lag) / $tau}
+    }}
+    while {$t < $settled} {
+        set k1 [apply $rate $tau $overdrive $width $slope $t $lag]
+        set k2 [apply $rate $tau $overdrive $width $slope [expr {$t + $h / 2}] [expr {$lag + $h * $k1 / 2}]]
+        set k3 [apply $rate $tau $overdrive $width $slope [expr {$t + $h / 2}] [expr {$lag + $h * $k2 / 2}]]
+        set k4 [apply $rate $tau $overdrive $width $slope [expr {$t + $h}] [expr {$lag + $h * $k3}]]
+        set next [expr {$lag + $h * ($k1 + 2 * $k2 + 2 * $k3 + $k4) / 6}]
+        if {$next <= 0} {
+            return [expr {$t + $h * $lag / ($lag - $next)}]
         }
-    }} $turns $measured]
-    set start [dict create tau_comparator [expr {0.5 * [lindex $measured 1] / log(2)}] v_overdrive 0.5e-3]
-    least_squares $residuals $start {tau_comparator v_overdrive} {{0.1e-9 50e-9} {-10e-3 20e-3}} "comparator fit to the delays in place"
+        set lag $next
+        set t [expr {$t + $h}]
+    }
+    return [expr {$t + $tau * log(1 + $lag)}]
+}
+
+# Lag and overdrive of the comparator from its delays on driven ramps, each
+# point a slope (V/s), the mean delay of its two edges and the span between
+# the trip points (V). A residual counts as its share of the half period
+# that a ramp of that slope takes across the span, so it weighs as it moves
+# the frequency.
+proc model::fit_lag {points} {
+    set residuals [list apply {{points parameters} {
+        lmap point $points {
+            dict with point {}
+            set model [model::lag_delay [dict get $parameters tau_comparator] [dict get $parameters v_overdrive] $slope]
+            expr {($model - $delay) / ($span / $slope + $delay)}
+        }
+    }} $points]
+    lassign [line_fit [lmap point $points {expr {1 / [dict get $point slope]}}] \
+        [lmap point $points {dict get $point delay}]] overdrive intercept
+    set start [dict create tau_comparator [expr {min(max($intercept / log(2), 0.2e-9), 45e-9)}] \
+        v_overdrive [expr {min(max($overdrive, -9e-3), 19e-3)}]]
+    lassign [least_squares $residuals $start {tau_comparator v_overdrive} {{0.1e-9 50e-9} {-10e-3 20e-3}} \
+        "comparator fit to the driven delays"] comparator residual
+    set worst 0.0
+    foreach point $points {
+        dict with point {}
+        set miss [expr {[lag_delay [dict get $comparator tau_comparator] [dict get $comparator v_overdrive] $slope] - $delay}]
+        if {abs($miss) > abs($worst)} {
+            set worst $miss
+        }
+    }
+    return [dict merge $comparator [dict create fit_comparator_residual_pct $residual fit_comparator_residual_ns [expr {1e9 * $worst}]]]
+}
+
+# Offsets of the comparator from the slow sweeps of outp through each
+# threshold with the threshold node held (columns v(xdut.decision),
+# v(xdut.outp) and v(xdut.vth)): outp less the threshold where the decision
+# crosses half the supply, the mean of the rising and falling sweep, with
+# the larger move between the two sweeps and the span between the trip
+# points. A trip within 1 mV of the window's edge, or none, is a clipped
+# search.
+proc model::trip_offsets {table vdd window} {
+    set times [measure::scale $table]
+    set decision [measure::column $table v(xdut.decision)]
+    set difference [lmap p [measure::column $table v(xdut.outp)] v [measure::column $table v(xdut.vth)] {expr {$p - $v}}]
+    set rises [measure::crossings $times $decision [expr {$vdd / 2}] rise]
+    set falls [measure::crossings $times $decision [expr {$vdd / 2}] fall]
+    if {[llength $rises] != 2 || [llength $falls] != 2} {
+        error "the comparator's trip search is clipped: the decision rose [llength $rises] and fell [llength $falls] times over the sweeps of [format %.0f [expr {1e3 * $window}]] mV about each threshold, twice each are needed"
+    }
+    set offsets {}
+    set trips {}
+    set spread 0.0
+    foreach rise $rises fall $falls name {high low} {
+        set up [interpolate $times $difference $rise]
+        set down [interpolate $times $difference $fall]
+        lappend trips [expr {[interpolate $times [measure::column $table v(xdut.outp)] $rise] / 2 + [interpolate $times [measure::column $table v(xdut.outp)] $fall] / 2}]
+        foreach value [list $up $down] {
+            if {abs($value) > $window - 1e-3} {
+                error [format "the comparator's trip search is clipped: the %s trip lies %.3f mV from the threshold, within 1 mV of the window's edge at %.0f mV" $name [expr {1e3 * $value}] [expr {1e3 * $window}]]
+            }
+        }
+        set spread [expr {max($spread, abs($up - $down))}]
+        lappend offsets [expr {($up + $down) / 2}]
+    }
+    if {$spread > 1e-3} {
+        error [format "the comparator's trip moves by %.3f mV between the rising and the falling sweep, more than 1 mV" [expr {1e3 * $spread}]]
+    }
+    return [list {*}$offsets $spread [expr {[lindex $trips 0] - [lindex $trips 1]}]]
+}
+
+# Delays of the comparator on the driven ramps, from outp meeting the trip
+# point (the threshold node plus the offset) to the reversal of the
+# reference across the quad, for the rising edge at the high threshold and
+# the falling edge at the low one. Crossings while the threshold node still
+# moves are the node's own step at a reversal and are left out. Each slope
+# (V/s) gives one delay of each edge, matched by outp's own slope.
+proc model::driven_delays {table offsets slopes} {
+    set times [measure::scale $table]
+    set outp [measure::column $table v(xdut.outp)]
+    set vth [measure::column $table v(xdut.vth)]
+    set reference [lmap a [measure::column $table v(xdut.in1)] b [measure::column $table v(xdut.in2)] {expr {$a - $b}}]
+    set reversals [lsort -real [concat [measure::crossings $times $reference 0 rise] [measure::crossings $times $reference 0 fall]]]
+    set found {}
+    foreach edge {rise fall} offset $offsets sign {1 -1} {
+        set difference [lmap p $outp v $vth {expr {$p - $v - $offset}}]
+        foreach t [measure::crossings $times $difference 0 $edge] {
+            if {$t < [lindex $times 0] + 4e-9} {
+                continue
+            }
+            set before [expr {$t - 4e-9}]
+            set slope [expr {([interpolate $times $outp $t] - [interpolate $times $outp $before]) / 4e-9}]
+            if {$sign * $slope <= 0 || abs([interpolate $times $vth $t] - [interpolate $times $vth $before]) > 1e-3} {
+                continue
+            }
+            set index [lsearch -real -sorted -bisect $reversals $t]
+            if {$index + 1 >= [llength $reversals]} {
+                continue
+            }
+            lappend found [list $edge [expr {abs($slope)}] [expr {[lindex $reversals $index+1] - $t}]]
+        }
+    }
+    set result {}
+    foreach slope $slopes {
+        set point [dict create slope $slope]
+        foreach edge {rise fall} {
+            set matches [lmap item $found {
+                lassign $item kind measured delay
+                expr {$kind eq $edge && abs($measured / $slope - 1) < 0.1 ? [list $measured $delay] : [continue]}
+            }]
+            if {[llength $matches] != 1} {
+                error [format "the driven comparator run gave %d delays of the %s edge at %.2f mV/ns, one is needed" [llength $matches] $edge [expr {1e-6 * $slope}]]
+            }
+            lassign [lindex $matches 0] measured delay
+            dict set point slope_$edge $measured
+            dict set point delay_$edge $delay
+        }
+        lappend result $point
+    }
+    return $result
 }
 
 # Parameters from block figures: the quad and the string from the dc sweeps,
-# and from the running oscillator at codes 0 and 63 alone the virtual
-# grounds' error (the ota's unity-gain frequency and chopped offset), the
-# capacitance that the ramp slope gives, the thresholds, the applied
-# reference and the comparator's delay. No period enters the fit.
-proc model::fit {dc phases start_time} {
+# the comparator's offsets, lag and overdrive from its own trip sweeps and
+# driven ramps, and from the running oscillator at codes 0 and 63 alone the
+# virtual grounds' error (the ota's unity-gain frequency and chopped offset),
+# the capacitance that the ramp slope gives, the thresholds and the applied
+# reference. No period enters the fit. The delay from a trip point to the
+# turn of the ramp at codes 0 and 63 becomes a check of the model's own, from
+# its equations through one reversal (proc check_delays).
+proc model::fit {dc phases start_time comparator} {
     lassign [fit_quad $dc] quad quad_residual
     set low [dict get $phases 0]
     set high [dict get $phases 63]
@@ -582,17 +768,23 @@ proc model::fit {dc phases start_time} {
     }
 
     set thresholds [list [mean [lmap p [list $low $high] {dict get $p vth_high}]] [mean [lmap p [list $low $high] {dict get $p vth_low}]]]
-    set reversals {}
-    foreach phase [list $low $high] {
+    set offset_high [dict get $comparator offset_high]
+    set offset_low [dict get $comparator offset_low]
+    set trips [list [expr {[lindex $thresholds 0] + $offset_high}] [expr {[lindex $thresholds 1] + $offset_low}]]
+    set checks [dict create]
+    foreach code {0 63} {
+        set phase [dict get $phases $code]
         dict with phase {
             lassign [conductances $quad $vc1 [expr {$vc1 - $dv}] $vcm_in $vcm_ground] g gn
         }
-        lappend reversals [dict create g [expr {$g / $c}] gn [expr {$gn / $c}] vin [dict get $phase vin] \
-            wu $wu vos $vos span [expr {[lindex $thresholds 0] - [lindex $thresholds 1]}]]
+        set reversal [dict create g [expr {$g / $c}] gn [expr {$gn / $c}] vin [dict get $phase vin] \
+            wu $wu vos $vos span [expr {[lindex $trips 0] - [lindex $trips 1]}]]
+        set model [delay_of [dict get $comparator tau_comparator] [dict get $comparator v_overdrive] $reversal]
+        set tran [turn_delay $phase {*}$trips]
+        set share [expr {100 * ($model - $tran) * 2e6 * [dict get $phase freq_mhz]}]
+        dict set checks $code [dict create tran $tran model $model share_pct $share]
     }
-    set delays [lmap phase [list $low $high] {turn_delay $phase {*}$thresholds}]
-    lassign [fit_comparator $reversals $delays] comparator comparator_residual
-    set parameters [dict merge $comparator [dict create \
+    set parameters [dict merge [dict filter $comparator key tau_comparator v_overdrive fit_*] [dict create \
         vc1 [mean [lmap p [list $low $high] {dict get $p vc1}]] \
         wu $wu vos $vos a0 $a0 \
         kp_per_c [expr {[dict get $quad kp_per_c] / $c}] theta [dict get $quad theta] \
@@ -604,7 +796,8 @@ proc model::fit {dc phases start_time} {
         vcm_ground [mean [lmap p [list $low $high] {dict get $p vcm_ground}]] \
         t_start $start_time idd [mean [lmap p [list $low $high] {dict get $p idd}]] \
         fit_capacitance $c fit_capacitance_spread_pct $c_spread \
-        fit_quad_residual_pct $quad_residual fit_comparator_residual_pct $comparator_residual]]
+        v_offset [expr {($offset_high + $offset_low) / 2}] v_offset_difference [expr {$offset_low - $offset_high}] \
+        fit_quad_residual_pct $quad_residual fit_delay_checks $checks]]
 
     set code 0
     foreach point $dc {
@@ -614,31 +807,71 @@ proc model::fit {dc phases start_time} {
     return $parameters
 }
 
+# The model's delay to the turn at codes 0 and 63 meets the transistors'
+# within 1.2% of the half period, the most that the model may read above the
+# transistors in the trim's budget.
+proc model::check_delays {checks} {
+    dict for {code check} $checks {
+        dict with check {}
+        if {abs($share_pct) > 1.2} {
+            error [format "the model's delay from the trip point to the turn at code %d is %.3f ns against %.3f ns on the transistors, %.3f%% of the half period, more than 1.2%%" $code [expr {1e9 * $model}] [expr {1e9 * $tran}] $share_pct]
+        }
+    }
+}
+
+# a figure of the block benches, or a plain failure naming it
+proc model::block {blocks name} {
+    if {![dict exists $blocks $name]} {
+        error "the block benches printed no $name"
+    }
+    return [dict get $blocks $name]
+}
+
 # Parameters for the sweep from block figures alone, with no oscillator
 # running: the quad and the string from the dc sweeps, the capacitance from
 # their ac analysis, the ota's unity-gain frequency, offset and output
-# common mode from the ota_fd bench, the thresholds from the comp bench, and
-# the comparator's lag from the comp and outbuf benches' delays, from a
-# threshold crossing to Q. The switches and the integrator's settling at the
-# reversal are left out of that delay.
+# common mode from the ota_fd bench, the thresholds and offsets from the comp
+# bench, and the comparator's lag from the comp and outbuf benches' delays,
+# from a trip-point crossing to Q. With the comp bench's delays at 0.7, 2
+# and 3.5 mV/ns the lag and overdrive are fitted as on the trim bench, and
+# with its 2 mV/ns pair alone the lag holds the whole delay. The switches and
+# the integrator's settling at the reversal are left out of that delay.
 proc model::fit_blocks {dc capacitance blocks} {
     lassign [fit_quad $dc] quad quad_residual
     set middle [lindex $dc 32]
-    set delay [expr {1e-9 * ([dict get $blocks delay_rise_ns] + [dict get $blocks delay_fall_ns] \
-        + [dict get $blocks q_delay_rise_ns] + [dict get $blocks q_delay_fall_ns]) / 2}]
-    if {$delay <= 0} {
-        error "the comp and outbuf benches gave a delay of $delay s"
+    set offset_high [expr {1e-3 * [block $blocks offset_high_mv]}]
+    set offset_low [expr {1e-3 * [block $blocks offset_low_mv]}]
+    set vth_high [block $blocks vth_high_v]
+    set vth_low [block $blocks vth_low_v]
+    set buffer [expr {1e-9 * ([block $blocks q_delay_rise_ns] + [block $blocks q_delay_fall_ns]) / 2}]
+    set slopes {}
+    foreach suffix {_slow "" _fast} slope {0.7e6 2e6 3.5e6} {
+        if {$suffix eq "" || [dict exists $blocks delay_rise${suffix}_ns] || [dict exists $blocks delay_fall${suffix}_ns]} {
+            lappend slopes [dict create slope $slope span [expr {$vth_high + $offset_high - $vth_low - $offset_low}] \
+                delay [expr {1e-9 * ([block $blocks delay_rise${suffix}_ns] + [block $blocks delay_fall${suffix}_ns]) / 2 + $buffer}]]
+        }
     }
-    set parameters [dict create \
-        vc1 [dict get $middle vc1] wu [expr {2 * acos(-1) * 1e6 * [dict get $blocks ugb_q0_mhz]}] \
-        vos [expr {1e-3 * [dict get $blocks offset_chopped_mv]}] a0 2000.0 \
+    if {[llength $slopes] == 3} {
+        set comparator [fit_lag $slopes]
+    } elseif {[llength $slopes] == 1} {
+        set delay [dict get [lindex $slopes 0] delay]
+        if {$delay <= 0} {
+            error "the comp and outbuf benches gave a delay of $delay s"
+        }
+        set comparator [dict create tau_comparator [expr {$delay / log(2)}] v_overdrive 0.0]
+    } else {
+        error "the comp bench printed delays at [expr {[llength $slopes] - 1}] of the slow and fast slopes, both or neither are needed"
+    }
+    set parameters [dict merge $comparator [dict create \
+        vc1 [dict get $middle vc1] wu [expr {2 * acos(-1) * 1e6 * [block $blocks ugb_q0_mhz]}] \
+        vos [expr {1e-3 * [block $blocks offset_chopped_mv]}] a0 2000.0 \
         kp_per_c [expr {[dict get $quad kp_per_c] / $capacitance}] theta [dict get $quad theta] \
         gn_scale [dict get $quad gn_scale] gn_slope [dict get $quad gn_slope] \
-        vin [dict get $middle vin] vth_high [dict get $blocks vth_high_v] vth_low [dict get $blocks vth_low_v] \
-        vcm_out [dict get $blocks out_cm_q0_v] vcm_in [dict get $middle vcm_in] \
+        vin [dict get $middle vin] vth_high $vth_high vth_low $vth_low \
+        v_offset [expr {($offset_high + $offset_low) / 2}] v_offset_difference [expr {$offset_low - $offset_high}] \
+        vcm_out [block $blocks out_cm_q0_v] vcm_in [dict get $middle vcm_in] \
         vcm_ground [dict get $middle vcm_ground] \
-        tau_comparator [expr {$delay / log(2)}] v_overdrive 0.0 \
-        fit_capacitance $capacitance fit_quad_residual_pct $quad_residual]
+        fit_capacitance $capacitance fit_quad_residual_pct $quad_residual]]
     set code 0
     foreach point $dc {
         dict set parameters dv_$code [dict get $point dv]

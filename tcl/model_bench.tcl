@@ -7,24 +7,33 @@ proc fail {message} {
     exit 1
 }
 
-# Stretches of the transistor run, code, step time and window (s). Each
-# window holds three periods or more at the slowest corner (3.5 MHz at code 0,
-# ss_hot) and starts 0.7 us after its step, when the string has settled from
-# a step across the whole range at ss_hot. The first starts at 2 us, when
-# VC1 - VC2 at ss_hot has come back within 0.3% of its overshoot at enable.
-# The model is fitted at codes 63 and 0 alone, and codes 16, 32 and 48 are
-# predictions.
+# Stretches of the transistor run, code, step time and window (s). The
+# first starts at 2 us, when VC1 - VC2 at ss_hot has come back within 0.3% of
+# its overshoot at enable. After the step from code 63 to 0 the regulator
+# and the string drift for about 1.5 us at ss_hot, so the code-0 window
+# starts 0.8 us after its step and holds 1.4 us, three periods at 2.5 MHz
+# whatever their phase. The window at the chosen code starts 0.9 us after its
+# step, and those of the smaller steps of the agree bench 0.7 us after
+# theirs. The model is fitted at codes 63 and 0 alone, and codes 16, 32 and
+# 48 are predictions.
 set fit_schedule {
     63 0      {2.0e-6 2.5e-6}
-    0  2.5e-6 {3.2e-6 4.2e-6}
+    0  2.5e-6 {3.3e-6 4.7e-6}
 }
 set agree_schedule {
-    16 4.2e-6 {4.9e-6 5.7e-6}
-    32 5.7e-6 {6.4e-6 7.0e-6}
-    48 7.0e-6 {7.7e-6 8.2e-6}
+    16 4.7e-6 {5.4e-6 6.2e-6}
+    32 6.2e-6 {6.9e-6 7.5e-6}
+    48 7.5e-6 {8.2e-6 8.7e-6}
 }
-set fit_end 4.2e-6
-set chosen_window {4.9e-6 5.5e-6}
+set fit_end 4.7e-6
+set chosen_window {5.6e-6 6.2e-6}
+
+# The comparator's own instance before the transient: slow sweeps of outp,
+# 20 mV/us, through a window about each threshold, then driven ramps through
+# its trip points at these slopes (V/s), which span codes 0 and 63 at the
+# slowest and fastest corners.
+set trip_window 0.08
+set driven_slopes {0.5e6 1e6 2e6 3.5e6}
 set enable_time 100e-9
 
 # the model's start at each code, run long enough for five periods after
@@ -99,18 +108,22 @@ proc transistor_deck {folder vdd mode} {
         "vforce_2 force_2 0 0.35" \
         "rforce_1 xdut.xint.vg1 force_1 1e15" \
         "rforce_2 xdut.xint.vg2 force_2 1e15" \
+        "vforce_threshold force_threshold 0 dc 0.4 pwl(0 0.4 1 0.4)" \
+        "rforce_threshold xdut.vth force_threshold 1e15" \
         ".control" \
         "set num_threads=1" \
-        "save $probes $statics $model::taps v(code_level)" \
+        "save $probes $statics $model::taps v(code_level) v(xdut.decision)" \
         "set wr_singlescale" \
         "set wr_vecnames" \
+        "let levels = vector(2)" \
         "alter venable_hold dc = $vdd"]
     foreach tie $ties {
         lappend lines "alter $tie = 1"
     }
     # The string carries no current into the tree, so one operating point
     # gives the level of every tap. Two codes make a table that reads back.
-    lappend lines "dc vcode 31 32 1" "wrdata [file join $folder dc_taps.txt] v(xdut.vc1) $model::taps"
+    lappend lines "dc vcode 31 32 1" "wrdata [file join $folder dc_taps.txt] v(xdut.vc1) $model::taps" \
+        "let levels\[0\] = v(xdut.vth_h)\[1\]" "let levels\[1\] = v(xdut.vth_l)\[1\]"
     foreach {name decision split step} [list low 0 0 9 high $vdd 0 9 split $vdd 0.005 9] {
         lappend lines \
             "alter vhold_decision dc = $decision" \
@@ -124,6 +137,9 @@ proc transistor_deck {folder vdd mode} {
     lappend lines "alter vcode dc = 32" "ac lin 1 1meg 1meg" \
         "let capacitance = abs(imag(i(vforce_1) - i(vforce_2))) / (2 * pi * 1e6)" \
         "print capacitance" "alter vcode dc = 63"
+    if {$mode ne "dc"} {
+        lappend lines {*}[comparator_lines $folder $vdd]
+    }
     lappend lines "alter venable_hold dc = 0" "alter vhold_decision dc = 0" \
         "alter vforce_1 dc = 0.35" "alter vforce_2 dc = 0.35"
     foreach tie $ties {
@@ -180,11 +196,90 @@ proc transistor_deck {folder vdd mode} {
     return $deck
 }
 
-# stretches of one schedule in a transistor table
-proc stretches {table schedule vdd} {
+# The comparator on its own instance, with the integrator held and EN
+# high. Outp and outn are held through 0.01 ohm here, since the ota, open
+# and chopped, drives up to 20 mA into the hold and would move outp by 20 mV
+# through 1 ohm. The slow sweeps hold the threshold node at each tap level
+# and leave the decision free. The driven ramps then run through the trip
+# points that the sweeps found, rising past the high one and falling past
+# the low one at each slope, with the threshold loop free.
+proc comparator_lines {folder vdd} {
+    global trip_window driven_slopes
+    set half [expr {$vdd / 2}]
+    set lines [list "alter rhold_decision = 1e15" "alter rhold_outp = 0.01" "alter rhold_outn = 0.01" \
+        "alter rforce_threshold = 1" "alter @ven\[pwl\] = \[ 0 0 1 0 \]" \
+        "let high_level = levels\[0\]" "let low_level = levels\[1\]" \
+        "let high_start = levels\[0\] - $trip_window" "let high_end = levels\[0\] + $trip_window" \
+        "let low_start = levels\[1\] - $trip_window" "let low_end = levels\[1\] + $trip_window"]
+    set sweep [expr {2 * $trip_window / 20e3}]
+    set t1 [expr {0.2e-6 + $sweep}]
+    set t2 [expr {$t1 + $sweep}]
+    set t3 [expr {$t2 + 0.2e-6}]
+    set t4 [expr {$t3 + 0.2e-6}]
+    set t5 [expr {$t4 + $sweep}]
+    set t6 [expr {$t5 + $sweep}]
+    lappend lines "alter vhold_outp dc = \$&high_start" "alter vforce_threshold dc = \$&high_level" \
+        "alter @vhold_outp\[pwl\] = \[ 0 \$&high_start 0.2u \$&high_start $t1 \$&high_end $t2 \$&high_start $t3 \$&low_start $t4 \$&low_start $t5 \$&low_end $t6 \$&low_start \]" \
+        "alter @vforce_threshold\[pwl\] = \[ 0 \$&high_level $t2 \$&high_level $t3 \$&low_level \]" \
+        "tran 10n $t6 0 0.2u" \
+        "wrdata [file join $folder trips.txt] v(xdut.decision) v(xdut.outp) v(xdut.vth)" \
+        "let difference = v(xdut.outp) - v(xdut.vth)"
+    foreach name {high low} count {1 2} {
+        foreach edge {rise fall} {
+            lappend lines "meas tran ${name}_$edge when v(xdut.decision) = $half $edge = $count" \
+                "meas tran ${name}_${edge}_offset find difference at = ${name}_$edge"
+        }
+    }
+
+    # driven ramps, each from below the low trip point past the high one and
+    # back, with a margin past each that grows with the slope
+    lappend lines "alter rforce_threshold = 1e15" \
+        "let trip_high = levels\[0\] + (high_rise_offset + high_fall_offset) / 2" \
+        "let trip_low = levels\[1\] + (low_rise_offset + low_fall_offset) / 2" \
+        "let span = trip_high - trip_low" "let level_0 = trip_low - 0.01" "let time_0 = 20e-9"
+    set points [list 0 {$&level_0} {$&time_0} {$&level_0}]
+    set index 0
+    foreach slope $driven_slopes {
+        set margin [expr {5e-3 + 12e-9 * $slope}]
+        foreach step [list 10e-9 "(span + [expr {2 * $margin}]) / $slope" "(span + [expr {2 * $margin}]) / $slope"] \
+                level [list "trip_low - $margin" "trip_high + $margin" "trip_low - $margin"] {
+            set previous $index
+            incr index
+            lappend lines "let time_$index = time_$previous + $step" "let level_$index = $level"
+            lappend points "\$&time_$index" "\$&level_$index"
+        }
+    }
+    lappend lines "let driven_stop = time_$index + 10e-9" "alter vhold_outp dc = \$&level_0" \
+        "alter @vhold_outp\[pwl\] = \[ [join $points] \]" \
+        "tran 0.1n \$&driven_stop 0 2n" \
+        "wrdata [file join $folder driven.txt] v(xdut.outp) v(xdut.vth) v(xdut.in1) v(xdut.in2)" \
+        "alter @ven\[pwl\] = \[ 0 0 100n 0 100.2n $vdd 1 $vdd 1.0000000002 0 1.0000005 0 1.0000005002 $vdd \]"
+    return $lines
+}
+
+# the comparator's offsets from its trip sweeps and its lag and overdrive
+# from the driven ramps, as a dict for the fit
+proc comparator_figures {folder vdd} {
+    global trip_window driven_slopes
+    lassign [model::trip_offsets [measure::read_table [file join $folder trips.txt]] $vdd $trip_window] high low spread span
+    set points [model::driven_delays [measure::read_table [file join $folder driven.txt]] [list $high $low] $driven_slopes]
+    set fit_points [lmap point $points {
+        dict create span $span \
+            slope [expr {([dict get $point slope_rise] + [dict get $point slope_fall]) / 2}] \
+            delay [expr {([dict get $point delay_rise] + [dict get $point delay_fall]) / 2}]
+    }]
+    return [dict merge [model::fit_lag $fit_points] [dict create offset_high $high offset_low $low \
+        fit_sweep_spread $spread fit_driven $points]]
+}
+
+# settled stretches of one schedule in a transistor table
+proc stretches {table schedule vdd offsets} {
     set phases [dict create]
     foreach {code step window} $schedule {
-        dict set phases $code [model::phase_figures $table {*}$window $vdd]
+        set phase [model::phase_figures $table {*}$window $vdd $offsets]
+        figure tran_settle_spread_code${code}_pct [dict get $phase settle_spread_pct]
+        model::check_settled $phase
+        dict set phases $code $phase
     }
     return $phases
 }
@@ -201,15 +296,26 @@ proc start_time {table vdd period} {
 
 # Fit from the transistor run's files at codes 63 and 0, written as a model
 # card. The table is fit.txt in the paused trim run and tran.txt otherwise.
+# The frequencies at codes 0 and 63 come first, so that a sample out of the
+# trim's range fails with them.
 proc fit_model {folder vdd file} {
     global fit_schedule
     set table [measure::read_table [file join $folder $file] -resumed]
-    set phases [stretches $table $fit_schedule $vdd]
+    foreach {code step window} $fit_schedule {
+        set frequency($code) [model::window_frequency $table {*}$window $vdd]
+        figure tran_freq_code${code}_mhz $frequency($code)
+    }
+    model::check_range $frequency(0) $frequency(63)
+    set comparator [comparator_figures $folder $vdd]
+    print_comparator $comparator
+    set offsets [list [dict get $comparator offset_high] [dict get $comparator offset_low]]
+    set phases [stretches $table $fit_schedule $vdd $offsets]
     set period [expr {1e-6 / [dict get $phases 63 freq_mhz]}]
-    set parameters [model::fit [model::dc_figures $folder] $phases [start_time $table $vdd $period]]
+    set parameters [model::fit [model::dc_figures $folder] $phases [start_time $table $vdd $period] $comparator]
+    print_fit $parameters $phases
     set osdi [model::compile $folder]
     write_file [file join $folder model_card.spice] "[model::card fitted $parameters]\n"
-    return [list $parameters $phases $osdi $table]
+    return [list $parameters $phases $osdi $table $offsets]
 }
 
 set output stdout
@@ -218,12 +324,43 @@ proc figure {name value} {
     puts $::output [format "%s = %.6g" $name $value]
 }
 
+# the comparator's figures on its own instance
+proc print_comparator {comparator} {
+    set high [expr {1e3 * [dict get $comparator offset_high]}]
+    set low [expr {1e3 * [dict get $comparator offset_low]}]
+    figure offset_high_mv $high
+    figure offset_low_mv $low
+    figure offset_difference_mv [expr {$low - $high}]
+    figure offset_sweep_spread_mv [expr {1e3 * [dict get $comparator fit_sweep_spread]}]
+    set index 0
+    foreach point [dict get $comparator fit_driven] {
+        incr index
+        figure driven_slope${index}_mv_per_ns [expr {1e-6 * ([dict get $point slope_rise] + [dict get $point slope_fall]) / 2}]
+        figure driven_delay_rise${index}_ns [expr {1e9 * [dict get $point delay_rise]}]
+        figure driven_delay_fall${index}_ns [expr {1e9 * [dict get $point delay_fall]}]
+    }
+    figure fit_tau_comparator_ns [expr {1e9 * [dict get $comparator tau_comparator]}]
+    figure fit_v_overdrive_mv [expr {1e3 * [dict get $comparator v_overdrive]}]
+    figure fit_comparator_residual_pct [dict get $comparator fit_comparator_residual_pct]
+    figure fit_comparator_residual_ns [dict get $comparator fit_comparator_residual_ns]
+}
+
 proc print_fit {parameters phases} {
+    set worst 0.0
+    dict for {code check} [dict get $parameters fit_delay_checks] {
+        figure tran_delay_code${code}_ns [expr {1e9 * [dict get $check tran]}]
+        figure model_delay_code${code}_ns [expr {1e9 * [dict get $check model]}]
+        set residual [expr {1e9 * ([dict get $check model] - [dict get $check tran])}]
+        figure delay_check_code${code}_ns $residual
+        figure delay_check_code${code}_pct [dict get $check share_pct]
+        if {abs($residual) > abs($worst)} {
+            set worst $residual
+        }
+    }
+    figure delay_check_residual_ns $worst
     foreach code [lsort -integer [dict keys $phases]] {
         set phase [dict get $phases $code]
-        figure tran_freq_code${code}_mhz [dict get $phase freq_mhz]
         figure tran_slope_code${code}_v_per_us [expr {1e-6 * [dict get $phase slope]}]
-        figure tran_delay_code${code}_ns [expr {1e9 * [model::turn_delay $phase [dict get $parameters vth_high] [dict get $parameters vth_low]]}]
         figure tran_period_spread_code${code}_pct [dict get $phase period_spread_pct]
         figure tran_dv_code${code}_mv [expr {1e3 * [dict get $phase dv]}]
         figure model_dv_code${code}_mv [expr {1e3 * [dict get $parameters dv_$code]}]
@@ -231,15 +368,12 @@ proc print_fit {parameters phases} {
     figure fit_capacitance_pf [expr {1e12 * [dict get $parameters fit_capacitance]}]
     figure fit_capacitance_spread_pct [dict get $parameters fit_capacitance_spread_pct]
     figure fit_quad_residual_pct [dict get $parameters fit_quad_residual_pct]
-    figure fit_comparator_residual_pct [dict get $parameters fit_comparator_residual_pct]
     figure fit_wu_mhz [expr {[dict get $parameters wu] / (2 * acos(-1)) * 1e-6}]
     figure fit_vos_mv [expr {1e3 * [dict get $parameters vos]}]
     figure fit_theta_per_v [dict get $parameters theta]
     figure fit_kp_per_c_per_vus [expr {1e-6 * [dict get $parameters kp_per_c]}]
     figure fit_vth_high_v [dict get $parameters vth_high]
     figure fit_vth_low_v [dict get $parameters vth_low]
-    figure fit_tau_comparator_ns [expr {1e9 * [dict get $parameters tau_comparator]}]
-    figure fit_v_overdrive_mv [expr {1e3 * [dict get $parameters v_overdrive]}]
     figure fit_t_start_us [expr {1e6 * [dict get $parameters t_start]}]
 }
 
@@ -247,8 +381,15 @@ proc print_fit {parameters phases} {
 # status
 proc run_transistors {folder vdd mode} {
     set deck [transistor_deck $folder $vdd $mode]
-    file delete -force [file join $folder choice.raw]
-    set text [model::run_ngspice $deck [file join $folder transistor.log]]
+    file delete -force [file join $folder choice.raw] [file join $folder trips.txt] [file join $folder driven.txt]
+    if {[catch {model::run_ngspice $deck [file join $folder transistor.log]} text]} {
+        # a clipped trip search leaves the driven ramps without trip points
+        set trips [file join $folder trips.txt]
+        if {[file exists $trips] && [catch {model::trip_offsets [measure::read_table $trips] $vdd $::trip_window} clipped]} {
+            error $clipped
+        }
+        error $text
+    }
     if {[regexp {(?i)(timestep too small|singular matrix|no data read)} $text problem]} {
         error "the transistor run failed ($problem, log [file join $folder transistor.log])"
     }
@@ -277,12 +418,6 @@ proc block_figures {folder vdd} {
             }
         }
     }
-    foreach name {delay_rise_ns delay_fall_ns vth_high_v vth_low_v q_delay_rise_ns q_delay_fall_ns
-                  ugb_q0_mhz offset_chopped_mv out_cm_q0_v} {
-        if {![dict exists $figures $name]} {
-            fail "the block benches printed no $name (logs [file join $folder block_*.log])"
-        }
-    }
     return $figures
 }
 
@@ -301,12 +436,19 @@ proc errors {folder osdi parameters phases vdd tag} {
 # sweep: the model over every code, from block figures alone
 proc bench_sweep {folder vdd} {
     set capacitance [run_transistors $folder $vdd dc]
-    set parameters [model::fit_blocks [model::dc_figures $folder] $capacitance [block_figures $folder $vdd]]
+    if {[catch {model::fit_blocks [model::dc_figures $folder] $capacitance [block_figures $folder $vdd]} parameters]} {
+        fail "$parameters (logs [file join $folder block_*.log])"
+    }
     set osdi [model::compile $folder]
     figure fit_capacitance_pf [expr {1e12 * $capacitance}]
     figure fit_quad_residual_pct [dict get $parameters fit_quad_residual_pct]
     figure fit_wu_mhz [expr {[dict get $parameters wu] / (2 * acos(-1)) * 1e-6}]
     figure fit_tau_comparator_ns [expr {1e9 * [dict get $parameters tau_comparator]}]
+    figure fit_v_overdrive_mv [expr {1e3 * [dict get $parameters v_overdrive]}]
+    figure fit_v_offset_mv [expr {1e3 * [dict get $parameters v_offset]}]
+    if {[dict exists $parameters fit_comparator_residual_pct]} {
+        figure fit_comparator_residual_pct [dict get $parameters fit_comparator_residual_pct]
+    }
     set all {}
     for {set code 0} {$code < 64} {incr code} {
         lappend all $code
@@ -329,20 +471,20 @@ proc bench_sweep {folder vdd} {
 proc bench_agree {folder vdd} {
     global agree_schedule
     run_transistors $folder $vdd agree
-    lassign [fit_model $folder $vdd tran.txt] parameters phases osdi table
-    print_fit $parameters $phases
+    lassign [fit_model $folder $vdd tran.txt] parameters phases osdi table offsets
     lassign [errors $folder $osdi $parameters $phases $vdd fitted_codes] model error
     foreach code {0 63} {
         figure freq_model_code${code}_mhz [dict get $model $code]
         figure err_fitted_code${code}_pct [dict get $error $code]
     }
-    set predicted [stretches $table $agree_schedule $vdd]
+    set predicted [stretches $table $agree_schedule $vdd $offsets]
     lassign [errors $folder $osdi $parameters $predicted $vdd predicted_codes] model error
     foreach code {16 32 48} name {err_code16_pct err_mid_pct err_code48_pct} {
         figure freq_tran_code${code}_mhz [dict get $predicted $code freq_mhz]
         figure freq_model_code${code}_mhz [dict get $model $code]
         figure $name [dict get $error $code]
     }
+    model::check_delays [dict get $parameters fit_delay_checks]
 }
 
 # trim: model search inside the paused transistor run, then the transistors
@@ -357,6 +499,7 @@ proc bench_trim {folder vdd} {
     set status [catch {run_transistors $folder $vdd trim} message]
     set choice [read_file [file join $folder choose.log]]
     if {[regexp -line {^error: (.*)$} $choice -> reason]} {
+        puts -nonewline [join [regexp -all -line -inline {^\w+ = \S+$} $choice] \n]\n
         fail "the model search failed: $reason"
     }
     if {$status} {
@@ -367,7 +510,9 @@ proc bench_trim {folder vdd} {
     }
     puts -nonewline $choice
     set table [measure::read_table [file join $folder tran.txt] -resumed]
-    set phase [model::phase_figures $table {*}$chosen_window $vdd]
+    set comparator [comparator_figures $folder $vdd]
+    set phase [model::phase_figures $table {*}$chosen_window $vdd \
+        [list [dict get $comparator offset_high] [dict get $comparator offset_low]]]
     if {![dict exists $phase duty_pct]} {
         fail "no whole CLKOUT period at the chosen code"
     }
@@ -383,6 +528,10 @@ proc bench_trim {folder vdd} {
     figure duty_pct [dict get $phase duty_pct]
     figure err_chosen_pct [expr {100 * ($model / [dict get $phase freq_mhz] - 1)}]
     figure tran_period_spread_chosen_pct [dict get $phase period_spread_pct]
+    figure tran_settle_spread_chosen_pct [dict get $phase settle_spread_pct]
+    if {[catch {model::check_settled $phase} message]} {
+        fail $message
+    }
 
     # the same draw in the fit and in the transistor run
     set card [read_file [file join $folder model_card.spice]]
@@ -394,6 +543,20 @@ proc bench_trim {folder vdd} {
     figure dv_chosen_fit_mv $fitted_mv
     figure dv_chosen_tran_mv $running_mv
     if {[catch {model::check_draw $fitted_mv $running_mv} message]} {
+        fail $message
+    }
+
+    # the delay check of the fit, judged once every figure is out
+    set checks [dict create]
+    foreach code {0 63} {
+        foreach {key name} [list tran tran_delay_code${code}_ns model model_delay_code${code}_ns share_pct delay_check_code${code}_pct] {
+            if {![regexp -line "^$name = (\\S+)$" $choice -> value]} {
+                fail "the model search printed no $name"
+            }
+            dict set checks $code $key [expr {$key eq "share_pct" ? $value : 1e-9 * $value}]
+        }
+    }
+    if {[catch {model::check_delays $checks} message]} {
         fail $message
     }
 }
@@ -409,7 +572,6 @@ proc model_frequency {text} {
 # on the fitted model, and leave the code in choice.raw for the run to load.
 proc choose {folder vdd} {
     lassign [fit_model $folder $vdd fit.txt] parameters phases osdi table
-    print_fit $parameters $phases
     set library [file join $folder cosim telrix_trim_cosim.so]
     if {![file exists $library]} {
         fail "no d_cosim library $library"

@@ -31,9 +31,9 @@ proc fails_with {script pattern} {
 # differential output, Q and CLKOUT high on the rising ramp, the virtual
 # grounds at slope / wu - vos on each ramp, and the comparator's threshold
 # node stepping at each reversal to a level that the ramp crosses 3 mV
-# before it turns.
+# before it turns. A drift (1/s) speeds the oscillator up as it runs.
 proc synthetic {slope_up slope_down args} {
-    array set o {wu 7e8 vos 1e-3 vin 0.3875 high 0.398 low 0.302 cm 0.345 dv 0.18 stop 2e-6 step 0.25e-9 vdd 1.8}
+    array set o {wu 7e8 vos 1e-3 vin 0.3875 high 0.398 low 0.302 cm 0.345 dv 0.18 stop 2e-6 step 0.25e-9 vdd 1.8 drift 0}
     array set o $args
     set names {time v(xdut.q) v(clkout) v(xdut.outp) v(xdut.outn) v(xdut.in1) v(xdut.in2)
                v(xdut.xint.vg1) v(xdut.xint.vg2) v(xdut.vth) v(xdut.vth_h) v(xdut.vth_l)
@@ -44,7 +44,7 @@ proc synthetic {slope_up slope_down args} {
     set columns [lrepeat [llength $names] {}]
     set t 0.0
     while {$t <= $o(stop)} {
-        set phase [expr {fmod($t, $rise + $fall)}]
+        set phase [expr {fmod($t + 0.5 * $o(drift) * $t * $t, $rise + $fall)}]
         if {$phase < $rise} {
             set vo [expr {-$swing / 2 + $slope_up * $phase}]
             set q $o(vdd)
@@ -152,19 +152,76 @@ check quad_bound {[fails_with {model::fit_quad $falling} "*theta sits on its bou
 set outlier [lreplace $dc 27 27 [dict set [lindex $dc 27] g [expr {1.02 * [dict get [lindex $dc 27] g]}]]]
 check quad_outlier {[fails_with {model::fit_quad $outlier} "*exceeds 0.5%*"]}
 
-# the comparator fit recovers the lag and overdrive that made two delays, at
-# a slow and a fast ramp, in both orders
-set slow [dict create g 6.0e6 gn 7.8e7 vin 0.387 wu 7.3e8 vos 1e-4 span 0.097]
-set fast [dict create g 1.8e7 gn 6.8e7 vin 0.388 wu 7.3e8 vos 1e-4 span 0.097]
-set delays [lmap turn [list $slow $fast] {model::delay_of 5e-9 0.4e-3 $turn}]
-check delay_slower_ramp {[lindex $delays 0] > [lindex $delays 1]} $delays
-foreach order {{0 1} {1 0}} {
-    set turns [lmap i $order {lindex [list $slow $fast] $i}]
-    set measured [lmap i $order {lindex $delays $i}]
-    lassign [model::fit_comparator $turns $measured] comparator
-    check comparator_tau_$order {[near [dict get $comparator tau_comparator] 5e-9 1e-12]} [dict get $comparator tau_comparator]
-    check comparator_overdrive_$order {[near [dict get $comparator v_overdrive] 0.4e-3 1e-7]} [dict get $comparator v_overdrive]
+# the comparator's offsets from its slow sweeps, and a clipped search
+set trips [model::trip_offsets [measure::read_table [file join $cases trips_good.txt]] 1.8 0.08]
+check trip_high {[near [lindex $trips 0] -5e-3 1e-6]} $trips
+check trip_low {[near [lindex $trips 1] 3e-3 1e-6]} $trips
+check trip_span {[near [lindex $trips 3] [expr {0.3994 - 5e-3 - 0.3031 - 3e-3}] 1e-6]} $trips
+check trip_clipped {[fails_with {model::trip_offsets [measure::read_table [file join $cases trips_clipped.txt]] 1.8 0.08} "*clipped*high trip lies -79.500 mV*"]}
+check trip_never {[fails_with {model::trip_offsets [measure::read_table [file join $cases trips_never.txt]] 1.8 0.08} "*clipped*rose 0 and fell 0 times*"]}
+
+# the driven ramps give back the delays of a lag of 3 ns and an overdrive of
+# 0.4 mV, and the fit recovers them; a table short of an edge fails
+set slopes {0.5e6 1e6 2e6 3.5e6}
+set points [model::driven_delays [measure::read_table [file join $cases driven_good.txt]] {-5e-3 5e-3} $slopes]
+set expected [model::lag_delay 3e-9 0.4e-3 2e6]
+check driven_delay {[near [dict get [lindex $points 2] delay_rise] $expected 2e-12] && [near [dict get [lindex $points 2] delay_fall] $expected 2e-12]} [lindex $points 2]
+check driven_slope {[near [dict get [lindex $points 0] slope_fall] 0.5e6 1e2]} [lindex $points 0]
+check driven_short {[fails_with {model::driven_delays [measure::read_table [file join $cases driven_short.txt]] {-5e-3 5e-3} $slopes} "*0 delays of the fall edge at 3.50 mV/ns*"]}
+set fit_points [lmap point $points {dict create slope [dict get $point slope_rise] delay [dict get $point delay_rise] span 0.1}]
+set comparator [model::fit_lag $fit_points]
+check lag_tau {[near [dict get $comparator tau_comparator] 3e-9 3e-12]} [dict get $comparator tau_comparator]
+check lag_overdrive {[near [dict get $comparator v_overdrive] 0.4e-3 1e-6]} [dict get $comparator v_overdrive]
+check delay_slower_ramp {[model::lag_delay 3e-9 0.4e-3 0.5e6] > [model::lag_delay 3e-9 0.4e-3 3.5e6]}
+
+# a lag beyond its bound, and delays that no lag and overdrive meet
+set slow [lmap point $fit_points {dict set point delay [expr {[dict get $point delay] + 60e-9}]}]
+check lag_bound {[fails_with {model::fit_lag $slow} "*tau_comparator sits on its bound*"]}
+set bent [lmap point $fit_points delay {3e-9 1e-9 3e-9 1e-9} {dict set point delay $delay}]
+check lag_residual {[fails_with {model::fit_lag $bent} "*exceeds 0.5%*"]}
+
+# the delay check of the model against the transistors at codes 0 and 63
+check delay_check_met {![catch {model::check_delays {0 {tran 4e-9 model 4.1e-9 share_pct 0.07}}}]}
+check delay_check_missed {[fails_with {model::check_delays {0 {tran 4e-9 model 5e-9 share_pct 1.3} 63 {tran 4e-9 model 4e-9 share_pct 0}}} "*code 0 is 5.000 ns against 4.000 ns*1.300%*"]}
+
+# the sweep reads the comp bench's figures: three slopes, one, or a plain
+# failure on a missing name
+set blocks {offset_high_mv -1.0 offset_low_mv 1.0 vth_high_v 0.399 vth_low_v 0.301
+    delay_rise_ns 2.0 delay_fall_ns 2.2 q_delay_rise_ns 0.3 q_delay_fall_ns 0.3
+    ugb_q0_mhz 150 offset_chopped_mv 0.1 out_cm_q0_v 0.35}
+set single [model::fit_blocks $dc 3e-12 $blocks]
+check blocks_single {[near [dict get $single tau_comparator] [expr {2.4e-9 / log(2)}] 1e-12] && [near [dict get $single v_offset_difference] 2e-3 1e-9]}
+set three $blocks
+foreach {name value} {delay_rise_slow_ns 2.2 delay_fall_slow_ns 2.4 delay_rise_fast_ns 1.9 delay_fall_fast_ns 2.1} {
+    dict set three $name [expr {$value + 0.0}]
 }
+foreach {name} {delay_rise_slow_ns delay_fall_slow_ns delay_rise_fast_ns delay_fall_fast_ns delay_rise_ns delay_fall_ns} slope {0.7e6 0.7e6 3.5e6 3.5e6 2e6 2e6} {
+    dict set three $name [expr {1e9 * [model::lag_delay 3e-9 0.5e-3 $slope] - 0.3}]
+}
+set fitted [model::fit_blocks $dc 3e-12 $three]
+check blocks_three {[near [dict get $fitted tau_comparator] 3e-9 1e-11] && [near [dict get $fitted v_overdrive] 0.5e-3 1e-6]} "[dict get $fitted tau_comparator] [dict get $fitted v_overdrive]"
+check blocks_missing {[fails_with {model::fit_blocks $dc 3e-12 [dict remove $blocks offset_low_mv]} "the block benches printed no offset_low_mv"]}
+check blocks_half {[fails_with {model::fit_blocks $dc 3e-12 [dict remove $three delay_fall_fast_ns]} "the block benches printed no delay_fall_fast_ns"]}
+
+# a sample out of the trim's range fails with its figures
+check range_met {![catch {model::check_range 7.0 8.3}]}
+check range_low {[fails_with {model::check_range 3.1 7.5} "*out of the trim's range*7.5000 MHz*"]}
+check range_high {[fails_with {model::check_range 8.3 17.0} "*out of the trim's range*code 0 runs at 8.3000 MHz*"]}
+set frequency [model::window_frequency [synthetic 3.2e6 3.2e6] 0.2e-6 1.9e-6 1.8]
+check range_frequency {[near $frequency [expr {1 / (2 * 0.192 / 3.2)}] 1e-3]} $frequency
+check range_frequency_short {[fails_with {model::window_frequency [synthetic 3.2e6 3.2e6] 0.2e-6 0.25e-6 1.8} "*edges of Q*"]}
+
+# a settled stretch passes, one whose ramp still speeds up fails with its
+# spread, an offset moves the trip point and not the threshold, and an
+# offset that outp never reaches before the turn leaves no threshold
+check settled {![catch {model::check_settled [model::phase_figures [synthetic 3.2e6 3.2e6] 0.2e-6 1.9e-6 1.8]}]}
+set drifting [model::phase_figures [synthetic 3.2e6 3.2e6 drift 2e3] 0.2e-6 1.9e-6 1.8]
+check unsettled {[fails_with {model::check_settled $drifting} "*last three periods spread by*has not settled*"]} [dict get $drifting settle_spread_pct]
+set shifted [model::phase_figures [synthetic 3.2e6 3.2e6] 0.2e-6 1.9e-6 1.8 {1e-3 -1e-3}]
+check offset_threshold {[near [dict get $shifted vth_high] 0.39 1e-6] && [near [dict get $shifted vth_low] 0.30 1e-6]}
+set delay [model::turn_delay $shifted 0.391 0.299]
+check offset_delay {[near $delay 1.25e-9 2e-11]} $delay
+check offset_missing {[fails_with {model::phase_figures [synthetic 3.2e6 3.2e6] 0.2e-6 1.9e-6 1.8 {20e-3 0}} "*meets the trip point before a turn on its rise 0 times*"]}
 
 # checks of the trim bench: the resumed code and the draw
 check resumed_code {![catch {model::check_resumed_code {1e-6 17.0 2e-6 17.001} 17}]}
