@@ -316,3 +316,23 @@ The first clean-clone CI run of the refitted model took 194 CPU minutes against 
 ## Trim at 8 seeds at ff_cold and fs_hot
 
 The trim bench of signoff/corners.toml ran at seeds 1 to 8 at ff_cold and fs_hot on the cells of commit c1d76c2 (`signoff sim signoff/corners.toml trim --corner ff_cold,fs_hot --samples 8 -j 8`, 60 CPU minutes). Every ff_cold sample trimmed, with the model at 7.91 to 8.03 MHz, the transistors at 7.85 to 8.02 MHz and codes 10 to 14. Six fs_hot samples trimmed, with the model at 7.95 to 8.04 MHz, the transistors at 7.86 to 8.09 MHz and codes 51 to 59. The model read 1.31% above the transistors at ff_cold sample 5 and 1.22% at fs_hot sample 6, beyond the 1.2% of the project's budget rows, though the transistors stayed within 7.85 to 8.09 MHz. Samples 3 and 8 at fs_hot gave no figure. Their code-0 stretch of 1 us held fewer than three periods, because code 0 runs below 3 MHz there, and the bench failed as it must. Code 63 at fs_hot reached only 8.42 MHz at sample 1, which the search still met at code 59. The stretch at code 0 must grow to about 1.3 us to hold three periods at 2.5 MHz, and neither change was made in this release.
+
+## Comparator offset read as delay
+
+The fit solved the comparator's lag and overdrive exactly from the delays in place at codes 0 and 63, taken from outp meeting the threshold node. An offset moves both trip points the same way and leaves the period unchanged to first order, but the fit read it as delay, and the overdrive it solved widened the swing at both thresholds. The model now carries the offset at each threshold (v_offset and v_offset_difference in model/telrix_osc.va), and the thresholds in place are taken where outp meets the trip point, the threshold node plus that offset. The offsets come from the sample's own comparator with the integrator held: slow sweeps of outp at 20 mV/us over 80 mV either side of each tap level, with the threshold node held there, read outp less the node where the decision crosses half the supply, once rising and once falling. The lag and overdrive come from ramps of outp through those trip points at 0.5, 1, 2 and 3.5 mV/ns with the threshold loop free, the delay running to the reversal of the reference across the quad, which is what the model's lag drives. At ff_cold with mismatch off these delays were 3.21, 2.90, 2.65 and 2.49 ns (mean of the two edges), and the fit left 0.08% of the half period, 0.14 ns at 0.5 mV/ns (trim bench development run). A lag and overdrive cannot meet the four delays within 0.5% of each delay, since the delay falls more slowly than the inverse of the slope, so each residual counts as its share of the half period at its slope, the share of the period that it moves.
+
+## Operating points of the whole oscillator for the trip search
+
+A bisection on operating points, 12 steps at each threshold within 80 mV, took 126 s at ff_cold sample 2 on a development deck. Every point needed gmin stepping, two fell back to a transient operating point, and the trips differed by 8 mV between two runs of the same draw, one with the kit's start-up file and one without. The same deck with slow sweeps in place of the bisection took 17 s, its dc steps included, and the sweeps agree between their rising and falling runs within 0.19 to 0.22 mV (trim bench runs at ff_cold and tt).
+
+## Outp held through 1 ohm moved by 16 mV
+
+With its inputs held and the chopper reversing with Q, the ota drives 16 to 20 mA into the hold of outp, and through 1 ohm that moved outp by 16 mV whenever the decision changed. A sweep that read the hold's own level showed a comparator trip of +11 mV rising and -5.5 mV falling, where outp itself met the trip at -5.23 and -5.31 mV (development deck at ff_cold sample 2). The holds of outp and outn are 0.01 ohm during the comparator's runs, and the trips are read on outp itself.
+
+## Periods still moving after a code step
+
+At ss_hot, seed 5 of the trim bench (four samples, before this change), the periods within the code-0 window spread by 0.28% to 0.51% and those within the window at the chosen code by 0.30% to 0.35%. VC1 and VC2 moved together after each step: at sample 4 VC1 fell by 4.6 mV from 0.4 us to 1.6 us after the step from code 63 to 0, while VC1 - VC2 over the middle of each ramp moved by 0.5 mV. The regulator's output and the string drift after the load step of the gates' charge, and the quad follows the gate levels as well as their difference. The schedule now waits 0.8 us after the step to code 0 and holds that window 1.4 us, and waits 0.9 us after the step to the chosen code. Every window fails when its last three periods spread by more than 0.1%.
+
+## Lag from the driven ramps against the delay in place
+
+With the lag and overdrive from the driven ramps, the model's delay from a trip point to the turn falls short of the transistors' by 0.09 to 0.14 ns at code 0 and 0.23 to 0.38 ns at code 63, 0.8% to 1.0% of the half period at code 63 (trim bench runs at ff_cold with mismatch off and at tt samples 1 and 2). The model therefore runs faster than before at high codes, and at tt sample 2 it read 1.08% above the transistors at the chosen code 30. The miss lies after the reversal of the reference, in the integrator's turn, which the model holds as one pole of the ota.
