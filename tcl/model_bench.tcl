@@ -11,22 +11,22 @@ proc fail {message} {
 # first starts at 2 us, when VC1 - VC2 at ss_hot has come back within 0.3% of
 # its overshoot at enable. After the step from code 63 to 0 the regulator
 # and the string drift for about 1.5 us at ss_hot, so the code-0 window
-# starts 0.8 us after its step and holds 1.4 us, three periods at 2.5 MHz
+# starts 1 us after its step and holds 1.4 us, three periods at 2.5 MHz
 # whatever their phase. The window at the chosen code starts 0.9 us after its
 # step, and those of the smaller steps of the agree bench 0.7 us after
 # theirs. The model is fitted at codes 63 and 0 alone, and codes 16, 32 and
 # 48 are predictions.
 set fit_schedule {
     63 0      {2.0e-6 2.5e-6}
-    0  2.5e-6 {3.3e-6 4.7e-6}
+    0  2.5e-6 {3.5e-6 4.9e-6}
 }
 set agree_schedule {
-    16 4.7e-6 {5.4e-6 6.2e-6}
-    32 6.2e-6 {6.9e-6 7.5e-6}
-    48 7.5e-6 {8.2e-6 8.7e-6}
+    16 4.9e-6 {5.6e-6 6.4e-6}
+    32 6.4e-6 {7.1e-6 7.7e-6}
+    48 7.7e-6 {8.4e-6 8.9e-6}
 }
-set fit_end 4.7e-6
-set chosen_window {5.6e-6 6.2e-6}
+set fit_end 4.9e-6
+set chosen_window {5.8e-6 6.4e-6}
 
 # The comparator's own instance before the transient: slow sweeps of outp,
 # 20 mV/us, through a window about each threshold, then driven ramps through

@@ -331,7 +331,7 @@ With its inputs held and the chopper reversing with Q, the ota drives 16 to 20 m
 
 ## Periods still moving after a code step
 
-At ss_hot, seed 5 of the trim bench (four samples, before this change), the periods within the code-0 window spread by 0.28% to 0.51% and those within the window at the chosen code by 0.30% to 0.35%. VC1 and VC2 moved together after each step: at sample 4 VC1 fell by 4.6 mV from 0.4 us to 1.6 us after the step from code 63 to 0, while VC1 - VC2 over the middle of each ramp moved by 0.5 mV. The regulator's output and the string drift after the load step of the gates' charge, and the quad follows the gate levels as well as their difference. The schedule now waits 0.8 us after the step to code 0 and holds that window 1.4 us, and waits 0.9 us after the step to the chosen code. Every window fails when its last three periods spread by more than 0.1%.
+At ss_hot, seed 5 of the trim bench (four samples, before this change), the periods within the code-0 window spread by 0.28% to 0.51% and those within the window at the chosen code by 0.30% to 0.35%. VC1 and VC2 moved together after each step: at sample 4 VC1 fell by 4.6 mV from 0.4 us to 1.6 us after the step from code 63 to 0, while VC1 - VC2 over the middle of each ramp moved by 0.5 mV. The regulator's output and the string drift after the load step of the gates' charge, and the quad follows the gate levels as well as their difference. Every window now fails when its last three periods spread by more than 0.1%. With the code-0 window 0.8 us after its step the last three spread by 0.115% at ss_hot with mismatch off (agree bench) and by 0.109% at sample 1 of seed 5 (trim bench), so that window starts 1 us after its step and holds 1.4 us, and the window at the chosen code starts 0.9 us after its step.
 
 ## Lag from the driven ramps against the delay in place
 
