@@ -335,4 +335,4 @@ At ss_hot, seed 5 of the trim bench (four samples, before this change), the peri
 
 ## Lag from the driven ramps against the delay in place
 
-With the lag and overdrive from the driven ramps, the model's delay from a trip point to the turn falls short of the transistors' by 0.09 to 0.14 ns at code 0 and 0.23 to 0.38 ns at code 63, 0.8% to 1.0% of the half period at code 63 (trim bench runs at ff_cold with mismatch off and at tt samples 1 and 2). The model therefore runs faster than before at high codes, and at tt sample 2 it read 1.08% above the transistors at the chosen code 30. The miss lies after the reversal of the reference, in the integrator's turn, which the model holds as one pole of the ota.
+With the lag and overdrive from the driven ramps, the model's delay from a trip point to the turn meets the transistors' within -0.14 to +0.23 ns at code 0 but falls short by 0.23 to 0.61 ns at code 63, 0.8% to 1.2% of the half period (trim bench at ff_cold with mismatch off, at tt samples 1 and 2 and at ss_hot seed 5, agree bench at ss_hot). The model therefore runs faster than before at high codes: at ss_hot it read 0.49% to 1.11% above the transistors at the chosen codes 48 to 53 of seed 5, and the agree bench read +1.11% at code 48 and +2.50% at code 63 against -0.46% at code 48 before. The miss lies after the reversal of the reference, in the integrator's turn, which the model holds as one pole of the ota, and it stands in signoff/pending.
