@@ -331,3 +331,23 @@ The first preamplifier now runs 80 uA into 7.5 kohm loads of twice the width, wh
 | built, second pair 16 um2, loads 0.30 V | 2.25 to 2.60 | 2.13 to 3.25 | 0.16 (fs_hot), 0.01 elsewhere | 2.87, 2.52 | 2.69, 2.55 |
 
 Each row comes from development decks of the comparator alone with its bias cell, offsets by bisection of operating points at seeds 1 to 30 and delays from a 2 mV/ns ramp with mismatch off, under the kit's hsa start-up as signoff runs it. The second row ran its offsets at tt and the three worst crossings only, and every other row at the four corners and six crossings of make corners. The built comparator's offset spreads most at fs_hot (3.11 and 3.25 mV), ff_hot_low (3.15 mV) and ss_rc_low (3.03 mV), a little above the 3 mV aim, where the hot fast or low-resistance corners lower the first stage's gain. A wider mirror of 4 um by 0.5 um added 0.5 ns at every corner, and a larger second stage current added offset without speed. With the first sizing the whole oscillator ran 8.074 MHz at code 32 at tt against 8.111 MHz, and code 63 reached 8.729 MHz at fs_hot against 8.607 MHz and 16.943 MHz at ff_cold against 17.061 MHz (osc and range benches, `signoff sim` on that development netlist).
+
+## Comparator offset read as delay
+
+The fit solved the comparator's lag and overdrive exactly from the delays in place at codes 0 and 63, taken from outp meeting the threshold node. An offset moves both trip points the same way and leaves the period unchanged to first order, but the fit read it as delay, and the overdrive it solved widened the swing at both thresholds. The model now carries the offset at each threshold (v_offset and v_offset_difference in model/telrix_osc.va), and the thresholds in place are taken where outp meets the trip point, the threshold node plus that offset. The offsets come from the sample's own comparator with the integrator held: slow sweeps of outp at 20 mV/us over 80 mV either side of each tap level, with the threshold node held there, read outp less the node where the decision crosses half the supply, once rising and once falling. The lag and overdrive come from ramps of outp through those trip points at 0.5, 1, 2 and 3.5 mV/ns with the threshold loop free, the delay running to the reversal of the reference across the quad, which is what the model's lag drives. At ff_cold with mismatch off these delays were 3.21, 2.90, 2.65 and 2.49 ns (mean of the two edges), and the fit left 0.08% of the half period, 0.14 ns at 0.5 mV/ns (trim bench development run). A lag and overdrive cannot meet the four delays within 0.5% of each delay, since the delay falls more slowly than the inverse of the slope, so each residual counts as its share of the half period at its slope, the share of the period that it moves.
+
+## Operating points of the whole oscillator for the trip search
+
+A bisection on operating points, 12 steps at each threshold within 80 mV, took 126 s at ff_cold sample 2 on a development deck. Every point needed gmin stepping, two fell back to a transient operating point, and the trips differed by 8 mV between two runs of the same draw, one with the kit's start-up file and one without. The same deck with slow sweeps in place of the bisection took 17 s, its dc steps included, and the sweeps agree between their rising and falling runs within 0.19 to 0.22 mV (trim bench runs at ff_cold and tt).
+
+## Outp held through 1 ohm moved by 16 mV
+
+With its inputs held and the chopper reversing with Q, the ota drives 16 to 20 mA into the hold of outp, and through 1 ohm that moved outp by 16 mV whenever the decision changed. A sweep that read the hold's own level showed a comparator trip of +11 mV rising and -5.5 mV falling, where outp itself met the trip at -5.23 and -5.31 mV (development deck at ff_cold sample 2). The holds of outp and outn are 0.01 ohm during the comparator's runs, and the trips are read on outp itself.
+
+## Periods still moving after a code step
+
+At ss_hot, seed 5 of the trim bench (four samples, before this change), the periods within the code-0 window spread by 0.28% to 0.51% and those within the window at the chosen code by 0.30% to 0.35%. VC1 and VC2 moved together after each step: at sample 4 VC1 fell by 4.6 mV from 0.4 us to 1.6 us after the step from code 63 to 0, while VC1 - VC2 over the middle of each ramp moved by 0.5 mV. The regulator's output and the string drift after the load step of the gates' charge, and the quad follows the gate levels as well as their difference. Every window now fails when its last three periods spread by more than 0.1%. With the code-0 window 0.8 us after its step the last three spread by 0.115% at ss_hot with mismatch off (agree bench) and by 0.109% at sample 1 of seed 5 (trim bench), so that window starts 1 us after its step and holds 1.4 us, and the window at the chosen code starts 0.9 us after its step.
+
+## Lag from the driven ramps against the delay in place
+
+With the lag and overdrive from the driven ramps, the model's delay from a trip point to the turn meets the transistors' within -0.14 to +0.23 ns at code 0 but falls short by 0.23 to 0.61 ns at code 63, 0.8% to 1.2% of the half period (trim bench at ff_cold with mismatch off, at tt samples 1 and 2 and at ss_hot seed 5, agree bench at ss_hot). The model therefore runs faster than before at high codes: at ss_hot it read 0.49% to 1.11% above the transistors at the chosen codes 48 to 53 of seed 5, and the agree bench read +1.11% at code 48 and +2.50% at code 63 against -0.46% at code 48 before. The miss lies after the reversal of the reference, in the integrator's turn, which the model holds as one pole of the ota, and it stands in signoff/pending.
