@@ -28,15 +28,20 @@ cwire_outp outp 0 15f
 * comparator in its threshold loop through outbuf and sw_ref
 xcmp outp vth decision ib_cmp en vdd 0 comp
 cwire_decision decision 0 5f
-xbuf decision en ib_start q qb clkout vdd 0 outbuf
+* The operating points open the decision's path to outbuf and park outbuf's
+* input low. With the chain and sw_ref mid-rail around a trip point, ngspice
+* found no operating point at ff_cold and fell back on a transient one.
+rpath decision buffer_in 1e-3
+rpark buffer_in 0 1e12
+xbuf buffer_in en ib_start q qb clkout vdd 0 outbuf
 cwire_q q 0 30f
 cwire_qb qb 0 30f
 xdiv vrefp vrefn vth_h vcmo vth_l 0 ref_div
 xsw vrefp vrefn in1 in2 vth_h vth_l vth q qb vdd 0 sw_ref
 cwire_vth vth 0 10f
 
-* The operating points force the minus input to a threshold through this tie,
-* which opens the threshold loop. It stays open in the transient.
+* The operating points force the minus input to a threshold through this tie.
+* It stays open in the transient.
 rtie vth vth_force 1e12
 vforce vth_force 0 0.40
 
@@ -74,6 +79,8 @@ let middle = vector(1)
 let on_edge = 0 * vector(2)
 
 * thresholds at the divider's taps
+alter rpath = 1e12
+alter rpark = 1
 op
 let thresholds[0] = v(vth_h)
 let thresholds[1] = v(vth_l)
@@ -101,6 +108,8 @@ foreach side 0 1
   end
 end
 alter rtie = 1e12
+alter rpath = 1e-3
+alter rpark = 1e12
 
 if vecmax(on_edge) gt 0
   echo comp: a trip point lies within the last step of the bisection window so the bench prints no figure
