@@ -60,10 +60,16 @@ layout-png-build: layout-gds
 layout: layout-png netlist
 	signoff run $(CORE_CONFIG) $(LAYOUT_FLAGS)
 
-# corner and mismatch figures of every bench in signoff/corners.toml, outside CI
-.PHONY: corners
+# corner and mismatch figures of every bench in signoff/corners.toml, outside CI;
+# corners-reduced tries the scheduling and the report on a copy with few seeds
+CORNERS_JOBS ?= $(shell nproc)
+.PHONY: corners corners-reduced
 corners: netlist layout-gds
-	tclsh tcl/corners_report.tcl -config signoff/corners.toml -out build/corners -jobs $$(nproc) -doc doc/corners.md
+	tclsh tcl/corners_report.tcl -config signoff/corners.toml -out build/corners -jobs $(CORNERS_JOBS) -doc doc/corners.md
+
+corners-reduced: netlist layout-gds
+	@mkdir -p build/corners_reduced
+	tclsh tcl/corners_report.tcl -config tests/cases/corners_reduced.toml -out build/corners_reduced/runs -jobs $(CORNERS_JOBS) -doc build/corners_reduced/corners.md
 
 # trim logic: self-checking Verilator bench and Icarus reset test
 .PHONY: sar
