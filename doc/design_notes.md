@@ -316,3 +316,20 @@ The first clean-clone CI run of the refitted model took 194 CPU minutes against 
 ## Trim at 8 seeds at ff_cold and fs_hot
 
 The trim bench of signoff/corners.toml ran at seeds 1 to 8 at ff_cold and fs_hot on the cells of commit c1d76c2 (`signoff sim signoff/corners.toml trim --corner ff_cold,fs_hot --samples 8 -j 8`, 60 CPU minutes). Every ff_cold sample trimmed, with the model at 7.91 to 8.03 MHz, the transistors at 7.85 to 8.02 MHz and codes 10 to 14. Six fs_hot samples trimmed, with the model at 7.95 to 8.04 MHz, the transistors at 7.86 to 8.09 MHz and codes 51 to 59. The model read 1.31% above the transistors at ff_cold sample 5 and 1.22% at fs_hot sample 6, beyond the 1.2% of the project's budget rows, though the transistors stayed within 7.85 to 8.09 MHz. Samples 3 and 8 at fs_hot gave no figure. Their code-0 stretch of 1 us held fewer than three periods, because code 0 runs below 3 MHz there, and the bench failed as it must. Code 63 at fs_hot reached only 8.42 MHz at sample 1, which the search still met at code 59. The stretch at code 0 must grow to about 1.3 us to hold three periods at 2.5 MHz, and neither change was made in this release.
+
+## Comparator bench on its own trip points
+
+The comp bench ramped OUTP 10 mV past the nominal thresholds and took its offsets from a second comparator with its own mismatch draw, so a sample whose offset exceeded 10 mV gave no delay, and its bisection searched only the 50 mV of the offset rows' bound. It now bisects on operating points of the very instance whose delays it measures, with its minus input tied to each divider tap through 0.1 ohm and a window of 80 mV either side, prints nothing where a trip point falls within the last step of the window, and ramps 20 mV past the sample's own trip points at 2, 0.7 and 3.5 mV/ns. Each delay runs from the crossing of the sample's own trip point to the decision at VDD/2, and vth_high_v and vth_low_v are OUTP at those crossings at 2 mV/ns, so the sweep bench's thresholds now carry the sample's offsets.
+
+At ff_cold, where the decision, outbuf and sw_ref sat mid-rail near a trip point, gmin and source stepping both failed and ngspice fell back on a transient operating point that left the comparator in a false state, at 8 of the 32 operating points of sample 1 (a development deck under ngbehavior hsa). The 30 seeds of the signoff run then read the offset difference with a standard deviation of 1.05 mV, and sample 1 a delay of -0.15 ns at 0.7 mV/ns. The operating points now open the decision's path to outbuf (1 mohm in the transient) and park outbuf's input low, which leaves the comparator's static transfer unchanged, since its output drives only gates. The same 30 seeds then read 0.042 mV, with no transient operating point in any run.
+
+On the comparator of this release every seed of 1 to 30 gives its delays at tt, ss_hot, ff_cold and fs_hot (`signoff sim signoff/corners.toml comp --corner C --samples 30 -j 2`).
+
+| Corner | offset_high_mv, mean and sigma | offset_low_mv, mean and sigma | offset_difference_mv, mean and sigma | delay_rise_ns and delay_fall_ns, means |
+|---|---|---|---|---|
+| tt | 0.68, 6.19 | 0.69, 6.20 | 0.009, 0.061 | 2.234, 2.162 |
+| ss_hot | 0.76, 6.30 | 0.79, 6.36 | 0.034, 0.280 | 2.690, 2.563 |
+| ff_cold | 0.64, 6.12 | 0.64, 6.13 | 0.006, 0.042 | 1.842, 1.810 |
+| fs_hot | 2.09, 9.65 | 3.11, 16.75 | 1.02, 8.10 | 3.319, 4.114 |
+
+The difference misses its aim of 0.5 mV at fs_hot alone, where the lower trip point spreads by 16.75 mV against 9.65 mV at the upper, and the rise delay spreads by 0.20 ns against 0.03 ns elsewhere.
