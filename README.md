@@ -128,7 +128,7 @@ The drawn core passes DRC in KLayout and Magic, LVS and extraction, and holds ea
 | `make typ` | netlists the cells, draws the core and runs the whole oscillator at the typical corner, code 32 (`signoff sim signoff/telrix.toml osc --corner tt`) |
 | `make layout` | draws the MRC-C core (`layout/mrc_core.tcl`), renders doc/mrc_core_layout.png and runs `signoff run signoff/mrc_core.toml` |
 | `make corners` | runs every bench of `signoff/corners.toml` at the four corners and six crossings, the six blocks of the mismatch budget at 30 seeds at tt, ss_hot, ff_cold and fs_hot with the comparator's at every corner and crossing, the whole oscillator at 16 seeds at tt and 8 at ss_hot, ff_cold, ss_hot_high and fs_hot, and the trim at 8 seeds at ss_hot, ff_cold, ss_cold and fs_hot, one signoff call after another on every core, and writes doc/corners.md with its mismatch budget; outside CI. The last full run, with 8 seeds at tt and 4 at ss_hot and ff_cold on the whole oscillator alone, took 37 minutes on 8 cores |
-| `make corners-reduced` | runs the same steps on tests/cases/corners_reduced.toml, the budget's blocks, the comparator and the trim bench at three seeds at tt and the comparator at fs_hot, into build/corners_reduced, to try the scheduling and the report. With `CORNERS_JOBS=2` on a shared machine it took 542 s, of which the call with the trim bench took 449 s and ended with its third trim run alone on one core |
+| `make corners-reduced` | runs the same steps on tests/cases/corners_reduced.toml, the budget's blocks, the comparator and the trim bench at three seeds at tt and the comparator at fs_hot, into build/corners_reduced, to try the scheduling and the report. With `CORNERS_JOBS=2` on a machine shared with other work it took 506 s and 843 CPU seconds, 83% of two cores. Its calls took 49 s, 417 s and 39 s, and the second ended with its third trim run alone on one core for 160 s |
 | `make test` | netlists the cells, draws the core and renders its picture into build/layout, runs `signoff run` on `signoff/mrc_core.toml` and `signoff/telrix.toml`, prints `signoff/pending`, runs the Tcl tests of the measurement, the model fit and the datasheet's fill script, and fills a datasheet into build/datasheet; `.ci/run` calls it |
 | `make model` | compiles the model with OpenVAF and runs the sweep and agree benches at the four corners into build/model |
 | `make cal` | runs the trim bench at the four corners and four mismatch seeds into build/cal |
