@@ -351,3 +351,20 @@ At ss_hot, seed 5 of the trim bench (four samples, before this change), the peri
 ## Lag from the driven ramps against the delay in place
 
 With the lag and overdrive from the driven ramps, the model's delay from a trip point to the turn meets the transistors' within -0.14 to +0.23 ns at code 0 but falls short by 0.23 to 0.61 ns at code 63, 0.8% to 1.2% of the half period (trim bench at ff_cold with mismatch off, at tt samples 1 and 2 and at ss_hot seed 5, agree bench at ss_hot). The model therefore runs faster than before at high codes: at ss_hot it read 0.49% to 1.11% above the transistors at the chosen codes 48 to 53 of seed 5, and the agree bench read +1.11% at code 48 and +2.50% at code 63 against -0.46% at code 48 before. The miss lies after the reversal of the reference, in the integrator's turn, which the model holds as one pole of the ota, and it stands in signoff/pending.
+
+## Comparator bench on its own trip points
+
+The comp bench ramped OUTP 10 mV past the nominal thresholds and took its offsets from a second comparator with its own mismatch draw, so a sample whose offset exceeded 10 mV gave no delay, and its bisection searched only the 50 mV of the offset rows' bound. It now bisects on operating points of the very instance whose delays it measures, with its minus input tied to each divider tap through 0.1 ohm and a window of 80 mV either side, prints nothing where a trip point falls within the last step of the window, and ramps 20 mV past the sample's own trip points at 2, 0.7 and 3.5 mV/ns. Each delay runs from the crossing of the sample's own trip point to the decision at VDD/2, and vth_high_v and vth_low_v are OUTP at those crossings at 2 mV/ns, so the sweep bench's thresholds now carry the sample's offsets.
+
+At ff_cold, where the decision, outbuf and sw_ref sat mid-rail near a trip point, gmin and source stepping both failed and ngspice fell back on a transient operating point that left the comparator in a false state, at 8 of the 32 operating points of sample 1 (a development deck under ngbehavior hsa). The 30 seeds of the signoff run then read the offset difference with a standard deviation of 1.05 mV, and sample 1 a delay of -0.15 ns at 0.7 mV/ns. The operating points now open the decision's path to outbuf (1 mohm in the transient) and park outbuf's input low, which leaves the comparator's static transfer unchanged, since its output drives only gates. The same 30 seeds then read 0.042 mV, with no transient operating point in any run.
+
+On the former comparator, before the repair under "Comparator trip points apart at fs_hot", every seed of 1 to 30 gives its delays at tt, ss_hot, ff_cold and fs_hot (`signoff sim signoff/corners.toml comp --corner C --samples 30 -j 2`).
+
+| Corner | offset_high_mv, mean and sigma | offset_low_mv, mean and sigma | offset_difference_mv, mean and sigma | delay_rise_ns and delay_fall_ns, means |
+|---|---|---|---|---|
+| tt | 0.68, 6.19 | 0.69, 6.20 | 0.009, 0.061 | 2.234, 2.162 |
+| ss_hot | 0.76, 6.30 | 0.79, 6.36 | 0.034, 0.280 | 2.690, 2.563 |
+| ff_cold | 0.64, 6.12 | 0.64, 6.13 | 0.006, 0.042 | 1.842, 1.810 |
+| fs_hot | 2.09, 9.65 | 3.11, 16.75 | 1.02, 8.10 | 3.319, 4.114 |
+
+With that comparator the difference misses its aim of 0.5 mV at fs_hot alone, where the lower trip point spreads by 16.75 mV against 9.65 mV at the upper, and the rise delay spreads by 0.20 ns against 0.03 ns elsewhere.
