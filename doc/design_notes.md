@@ -368,3 +368,22 @@ On the former comparator, before the repair under "Comparator trip points apart 
 | fs_hot | 2.09, 9.65 | 3.11, 16.75 | 1.02, 8.10 | 3.319, 4.114 |
 
 With that comparator the difference misses its aim of 0.5 mV at fs_hot alone, where the lower trip point spreads by 16.75 mV against 9.65 mV at the upper, and the rise delay spreads by 0.20 ns against 0.03 ns elsewhere.
+
+## Comparator bench at 30 seeds on the repaired comparator
+
+The comp bench on its own trip points ran at seeds 1 to 30 at the four corners and six crossings on the comparator of "Comparator trip points apart at fs_hot" (`signoff sim signoff/corners.toml comp --corner tt,ss_hot,ff_cold,ss_cold,ff_hot_low,ss_hot_high,ss_rc_low,ff_rc_high,sf_cold,fs_hot --samples 30 -j 3`). Every one of the 300 runs gave its offsets and its six delays.
+
+| Corner | offset_high_mv sigma | offset_low_mv sigma | offset_difference_mv sigma | delay_rise_ns and delay_fall_ns, ranges |
+|---|---|---|---|---|
+| tt | 2.55 | 2.55 | 0.008 | 2.30 to 2.44, 2.31 to 2.47 |
+| ss_hot | 2.65 | 2.65 | 0.006 | 2.80 to 2.94, 2.77 to 2.93 |
+| ff_cold | 2.41 | 2.40 | 0.009 | 1.87 to 2.01, 1.91 to 2.06 |
+| ss_cold | 2.30 | 2.29 | 0.012 | 2.21 to 2.37, 2.29 to 2.48 |
+| ff_hot_low | 3.20 | 3.21 | 0.011 | 2.49 to 2.71, 2.63 to 2.81 |
+| ss_hot_high | 2.58 | 2.59 | 0.006 | 2.69 to 2.82, 2.73 to 2.89 |
+| ss_rc_low | 3.08 | 3.07 | 0.010 | 2.64 to 2.82, 2.63 to 2.80 |
+| ff_rc_high | 2.17 | 2.17 | 0.007 | 1.95 to 2.06, 2.06 to 2.20 |
+| sf_cold | 2.31 | 2.31 | 0.012 | 2.17 to 2.33, 2.28 to 2.48 |
+| fs_hot | 3.16 | 3.30 | 0.162 | 2.71 to 2.88, 2.93 to 3.09 |
+
+The difference of the two offsets now spreads by at most 0.162 mV against 8.10 mV before at fs_hot, and the comparator's share of the frequency spread, the difference over the 100 mV between the thresholds, falls from 8.1% to 0.16% there. The offset itself spreads by 2.2 to 3.3 mV against 6.1 to 16.8 mV. It stays above the 3 mV aim at ff_hot_low, ss_rc_low and fs_hot, where a hot fast or low-resistance corner lowers the first stage's gain, and it moves both trip points alike, which the model now carries. The slowest delay is 3.09 ns at fs_hot, within the plan's 4 ns.
