@@ -142,3 +142,33 @@ The plan was reviewed before any design work by reading the specification and th
      - The whole-oscillator transients asked for add up to about 160 CPU minutes at the benches' former cost, and a separate enable bench about 40 more, against 150.
      - A table of each bench's transient and CPU time at its slowest corner stands in the README (Run time) before any bench is added. The sweep runs no transient, and the agree bench takes its fit and its three predicted codes from one start-up.
      - the whole CI run
+   * - 27
+     - serious
+     - fs_hot, 30 seeds. The comparator's offset at the lower threshold less that at the upper spread by 8.1 mV (one sigma) against 0.3 mV or less at the other corners, so the ramp's swing moved with the draw, and one sample of another seed ran code 63 at 7.235 MHz, which no code trims. The first preamplifier's loads sat at 0.56 V while the fast lvt PMOS put its tail 0.37 V above the inputs, so its pair ran in triode with a gain of 1.26 at the upper threshold and 0.64 at the lower.
+     - The first preamplifier runs 80 uA into loads at 0.30 V (0.38 V at fs_hot) with a pair of 60 um2 a device, the second pair is 16 um2 on lower loads, and the decision stage's mirror is wider and shorter. The difference now spreads by 0.162 mV at fs_hot and 0.012 mV or less elsewhere, the offset by 2.2 to 3.3 mV, and code 63 reaches 8.72 MHz at fs_hot (design notes, "Comparator trip points apart at fs_hot").
+     - comp bench at 30 seeds at every corner and crossing in make corners (comp_offset_difference_sigma), range at fs_hot, trim at 8 seeds at fs_hot, ss_hot and ss_cold
+   * - 28
+     - serious
+     - ss_hot and ss_cold, samples of another seed. The model read -3.38% and -2.65% from the transistors at the chosen code. The fit solved the comparator's lag and overdrive exactly from the delays in place at codes 0 and 63, and read offsets of about 22 mV, which move both trip points alike, as delay.
+     - The model carries the comparator's offset at each threshold, and its lag and overdrive are fitted to ramps driven through the trip points of the sample's own comparator, so the delays in place become a check with a printed residual. The comparator's offset is 2.2 to 3.3 mV (one sigma) against 6.1 to 16.8 mV before.
+     - trim (agree_chosen, agree_chosen_budget) at every corner and seed, agree, trim at 8 seeds at ss_hot and ss_cold in make corners, tests/model_tests.tcl
+   * - 29
+     - moderate
+     - The comp bench ramped 10 mV past the nominal thresholds against an offset spread of 7.4 mV, so 4 of 30 seeds at tt and 12 at fs_hot gave no delay, and its bisection window equalled the offset rows' 50 mV bound, so a clipped offset passed.
+     - The bench bisects the trip points of the very comparator whose delays it measures over 80 mV either side, prints nothing for a trip within the last step of that window, and ramps 20 mV past the sample's own trip points at three slopes. All 300 runs at ten corners gave every figure.
+     - comp bench at 30 seeds at every corner and crossing in make corners
+   * - 30
+     - moderate
+     - A sample whose code 63 ran below 7.76 MHz stopped the trim bench with a message about a fit step.
+     - The bench prints the transistors' frequency at codes 0 and 63 before any fit step and fails with those figures when the sample lies outside the trim's range. Each stretch holds three periods at 2.5 MHz and fails when its last three periods spread by more than 0.1%.
+     - tests/model_tests.tcl, trim
+   * - 31
+     - minor
+     - The datasheet named a run of "commit 4640b77 plus uncommitted changes", and the README claimed every row at every seed where the run holds seeds 1 to 4.
+     - The datasheet is filled in the clean clone of the CI run, at its committed tree, and the README names the seeds.
+     - tests/datasheet_tests.tcl, README
+   * - 32
+     - moderate
+     - make corners started its five sets side by side at two jobs each, and its last set ran on two cores alone for more than an hour.
+     - The sets run one after another on every core.
+     - make corners-reduced (a reduced copy of the configuration)
