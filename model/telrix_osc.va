@@ -5,8 +5,8 @@ module telrix_osc(VDD, VSS, VREFP, VREFN, IBIAS, EN, CODE5, CODE4, CODE3, CODE2,
   inout VDD, VSS, VREFP, VREFN, IBIAS, EN, CODE5, CODE4, CODE3, CODE2, CODE1, CODE0, CLKOUT;
   electrical VDD, VSS, VREFP, VREFN, IBIAS, EN, CODE5, CODE4, CODE3, CODE2, CODE1, CODE0, CLKOUT;
 
-  // integrator output, ota input, comparator lag and start timer
-  electrical ramp, error, lag, hold;
+  // integrator output, ota input, quad current, comparator lag and start timer
+  electrical ramp, error, current, lag, hold;
 
   // dac string
   parameter real vc1 = 1.509;
@@ -35,6 +35,12 @@ module telrix_osc(VDD, VSS, VREFP, VREFN, IBIAS, EN, CODE5, CODE4, CODE3, CODE2,
   parameter real wu = 7.0e8 from (0:inf);
   parameter real vos = 0;
 
+  // integrator's turn, its time constant at the g of codes 0 and 63
+  parameter real tau_turn_low = 0 from [0:inf);
+  parameter real tau_turn_high = 0 from [0:inf);
+  parameter real g_turn_low = 0;
+  parameter real g_turn_high = 1;
+
   // comparator
   parameter real tau_comparator = 3e-9 from (0:inf);
   parameter real v_overdrive = 0.5e-3;
@@ -56,7 +62,7 @@ module telrix_osc(VDD, VSS, VREFP, VREFN, IBIAS, EN, CODE5, CODE4, CODE3, CODE2,
   real vdd, half, enable, ready, state;
   real bit_0, bit_1, bit_2, bit_3, bit_4, bit_5, dv_selected, vc2;
   real n1, n2, vp1, vp2, beta1, beta2, a, b, g, gn;
-  real vin_applied, threshold, offset, outp, target;
+  real vin_applied, threshold, offset, outp, target, tau_turn;
   integer i;
 
   analog function real smooth_step;
@@ -109,8 +115,14 @@ module telrix_osc(VDD, VSS, VREFP, VREFN, IBIAS, EN, CODE5, CODE4, CODE3, CODE2,
 
     // switches follow the comparator's decision
     state = tanh(V(lag) / 0.1);
-    vin_applied = state * vin * V(VREFP, VREFN) / vref_nominal;
     threshold = 0.5 * (vth_high + vth_low) + 0.5 * state * (vth_high - vth_low);
+
+    // The quad's current follows the reversal through the integrator's turn,
+    // whose time constant grows with the ramp's slope, so with g, as the
+    // delays in place at codes 0 and 63 give it.
+    tau_turn = max(tau_turn_low + (tau_turn_high - tau_turn_low) * (g - g_turn_low) / (g_turn_high - g_turn_low), 0);
+    I(current) <+ g_scale * (tau_turn * ddt(V(current)) + V(current) - state);
+    vin_applied = V(current) * vin * V(VREFP, VREFN) / vref_nominal;
 
     // integrator, with the loss of the ota's input error against g_n
     I(ramp) <+ c_scale * (ddt(V(ramp) + V(error)) - g * vin_applied + gn * V(error)

@@ -537,53 +537,138 @@ proc model::fit_quad {dc} {
     return [list $quad [expr {max($residual, 100 * $worst)}]]
 }
 
-# The delay in place that the model gives, in its own equations: the ramp
-# y = ramp + error is driven by g vin state less gn error, the ota's error
-# follows the ramp's slope over wu, the decision comes once outp has passed
-# the threshold by the overdrive, the lag follows it, and the threshold and
-# the reference follow the state. Integrated by fourth-order Runge-Kutta
-# from a settled rising ramp through one reversal, with the delay taken
-# where the lines before the turn and through the middle of the next ramp
-# meet, as on the transistors.
+# The delays in place that the model gives, in its own equations, from the
+# trip point to the turn and from the trip point to the reversal: the ramp
+# y = ramp + error is driven by g vin less gn error, the ota's error follows
+# the ramp's slope over wu, the decision comes once outp has passed the
+# threshold by the overdrive, the lag follows it, the threshold follows the
+# state, and the quad's current follows the state through the integrator's
+# turn (tau_turn, none where it is zero). The reversal is where the lag
+# crosses zero. Integrated by fourth-order Runge-Kutta from a settled rising
+# ramp through one reversal, with the turn taken where the lines before it
+# and through the middle of the next ramp meet, as on the transistors.
 proc model::delay_of {tau overdrive turn} {
     variable decision_width
+    set tau_turn 0.0
     dict with turn {}
     set width $decision_width
     set slope [expr {($g * $vin + $gn * $vos) / (1 + $gn / $wu)}]
-    set derivative {{tau overdrive width g gn vin wu vos span ramp y lag} {
+    set derivative {{tau overdrive width g gn vin wu vos span tau_turn ramp y lag current} {
         set state [expr {tanh($lag / 0.1)}]
         set threshold [expr {$span * ($state - 1)}]
         set rate [expr {$wu * ($y - $ramp + $state * $vos)}]
-        list $rate [expr {$g * $vin * $state - $gn * ($y - $ramp)}] \
-            [expr {(-tanh((0.5 * $ramp - 0.5 * $threshold - $state * $overdrive) / $width) - $lag) / $tau}]
+        if {$tau_turn > 0} {
+            set drive $current
+            set follow [expr {($state - $current) / $tau_turn}]
+        } else {
+            set drive $state
+            set follow 0.0
+        }
+        list $rate [expr {$g * $vin * $drive - $gn * ($y - $ramp)}] \
+            [expr {(-tanh((0.5 * $ramp - 0.5 * $threshold - $state * $overdrive) / $width) - $lag) / $tau}] $follow
     }}
-    set constants [list $tau $overdrive $width $g $gn $vin $wu $vos $span]
+    set constants [list $tau $overdrive $width $g $gn $vin $wu $vos $span $tau_turn]
     set h [expr {min($tau, 1 / $wu, 2 * $width / $slope) / 20}]
+    if {$tau_turn > 0} {
+        set h [expr {min($h, $tau_turn / 10)}]
+    }
     set t [expr {-32 * $width / $slope}]
     set ramp [expr {$slope * $t}]
     set y [expr {$ramp + $slope / $wu - $vos}]
     set lag [expr {tanh(16)}]
-    set stop [expr {20 * $tau + 20 / $wu + 40 * ($overdrive + $width) / $slope + 2 * $span / $slope}]
+    set current 1.0
+    set stop [expr {20 * $tau + 20 / $wu + 20 * $tau_turn + 40 * ($overdrive + $width) / $slope + 2 * $span / $slope}]
     set last {}
+    set reversal {}
     while {0.5 * $ramp > -0.5 * $span} {
         if {$t > $stop} {
             error "the model's ramp has not turned within [format %.3g $stop] s"
         }
-        lassign [apply $derivative {*}$constants $ramp $y $lag] a1 b1 c1
-        lassign [apply $derivative {*}$constants [expr {$ramp + $h * $a1 / 2}] [expr {$y + $h * $b1 / 2}] [expr {$lag + $h * $c1 / 2}]] a2 b2 c2
-        lassign [apply $derivative {*}$constants [expr {$ramp + $h * $a2 / 2}] [expr {$y + $h * $b2 / 2}] [expr {$lag + $h * $c2 / 2}]] a3 b3 c3
-        lassign [apply $derivative {*}$constants [expr {$ramp + $h * $a3}] [expr {$y + $h * $b3}] [expr {$lag + $h * $c3}]] a4 b4 c4
-        set ramp [expr {$ramp + $h * ($a1 + 2 * $a2 + 2 * $a3 + $a4) / 6}]
-        set y [expr {$y + $h * ($b1 + 2 * $b2 + 2 * $b3 + $b4) / 6}]
-        set lag [expr {$lag + $h * ($c1 + 2 * $c2 + 2 * $c3 + $c4) / 6}]
+        set state [list $ramp $y $lag $current]
+        set k1 [apply $derivative {*}$constants {*}$state]
+        set k2 [apply $derivative {*}$constants {*}[lmap v $state k $k1 {expr {$v + $h * $k / 2}}]]
+        set k3 [apply $derivative {*}$constants {*}[lmap v $state k $k2 {expr {$v + $h * $k / 2}}]]
+        set k4 [apply $derivative {*}$constants {*}[lmap v $state k $k3 {expr {$v + $h * $k}}]]
+        set previous $lag
+        lassign [lmap v $state a $k1 b $k2 c $k3 d $k4 {expr {$v + $h * ($a + 2 * $b + 2 * $c + $d) / 6}}] ramp y lag current
+        if {$reversal eq "" && $lag <= 0} {
+            set reversal [expr {$t + $h * $previous / ($previous - $lag)}]
+        }
         set t [expr {$t + $h}]
-        set last $a4
+        set last [lindex $k4 0]
     }
     if {$lag > -0.9 || abs($last / $slope + 1) > 0.01} {
         error "the model's ramp has not settled halfway down its next ramp"
     }
     # the rising line is slope * t; the falling one passes the midpoint
-    return [expr {($ramp - $last * $t) / ($slope - $last)}]
+    return [list [expr {($ramp - $last * $t) / ($slope - $last)}] $reversal]
+}
+
+# Delays in place of one settled stretch, each the mean over its turns:
+# from outp meeting the trip point on the line before a turn to the first
+# reversal of the reference across the quad (IN1 - IN2 crossing zero) after
+# it, and from that reversal to the turn. Trips are the high and low trip
+# points (V).
+proc model::reversal_delays {table phase trips} {
+    set times [measure::scale $table]
+    set reference [lmap a [measure::column $table v(xdut.in1)] b [measure::column $table v(xdut.in2)] {expr {$a - $b}}]
+    set reversals [lsort -real [concat [measure::crossings $times $reference 0 rise] [measure::crossings $times $reference 0 fall]]]
+    set comparator {}
+    set integrator {}
+    foreach turn [dict get $phase turns] {
+        lassign $turn t slope intercept
+        set level [expr {2 * (($slope > 0 ? [lindex $trips 0] : [lindex $trips 1]) - [dict get $phase vcm_out])}]
+        set trip [expr {($level - $intercept) / $slope}]
+        set index [lsearch -real -sorted -bisect $reversals $trip]
+        set reversal [lindex $reversals $index+1]
+        if {$reversal eq "" || $reversal >= $t} {
+            error [format "no reversal of the reference across the quad between the trip point at %.6g s and the turn at %.6g s" $trip $t]
+        }
+        lappend comparator [expr {$reversal - $trip}]
+        lappend integrator [expr {$t - $reversal}]
+    }
+    return [dict create comparator [mean $comparator] turn [mean $integrator] count [llength $comparator]]
+}
+
+# The integrator's turn at codes 0 and 63: the time constant of the quad's
+# current after the reversal that makes the model's delay from the reversal
+# to the turn meet the transistors' in place, found by secant steps, since
+# the turn moves by about the time constant. Each reversal holds the
+# figures that delay_of takes with the transistors' delay after the
+# reversal (tran_turn) and the half period (half). A time constant at or past
+# 0 or 20 ns, or a residual above 0.5% of the half period, fails.
+proc model::fit_turn {tau overdrive reversals} {
+    set result {}
+    dict for {code reversal} $reversals {
+        set target [dict get $reversal tran_turn]
+        set trial 0.0
+        set miss {}
+        for {set step 0} {$step < 6} {incr step} {
+            lassign [delay_of $tau $overdrive [dict merge $reversal [dict create tau_turn $trial]]] delay reversed
+            set model [expr {$delay - $reversed}]
+            set error [expr {$model - $target}]
+            if {$miss ne "" && $error != $miss} {
+                set next [expr {$trial - $error * ($trial - $previous) / ($error - $miss)}]
+            } else {
+                set next [expr {$trial - $error}]
+            }
+            if {abs($error) < 1e-12 || $next <= 0 || $next >= 20e-9} {
+                break
+            }
+            lassign [list $trial $error $next] previous miss trial
+        }
+        if {$trial <= 0 || $trial >= 20e-9 || $next <= 0 || $next >= 20e-9} {
+            error [format "the integrator's turn at code %s: the transistors turn %.3f ns after the reversal and the model %.3f ns with a time constant of %.3f ns, which sits on its bound of 0 or 20 ns" \
+                $code [expr {1e9 * $target}] [expr {1e9 * $model}] [expr {1e9 * $trial}]]
+        }
+        set share [expr {100 * $error / [dict get $reversal half]}]
+        if {abs($share) > 0.5} {
+            error [format "the integrator's turn at code %s: the model turns %.3f ns after the reversal against %.3f ns on the transistors, %.3f%% of the half period, more than 0.5%%" \
+                $code [expr {1e9 * $model}] [expr {1e9 * $target}] $share]
+        }
+        dict set result $code [dict create tau_turn $trial tran $target model $model share_pct $share]
+    }
+    return $result
 }
 
 # The model's delay from outp passing the trip point on a ramp of the given
@@ -732,15 +817,24 @@ proc model::driven_delays {table offsets slopes} {
     return $result
 }
 
+# The trip points (V) of the fit: the thresholds in place at codes 0 and 63,
+# each the mean of the two codes, plus the comparator's offsets.
+proc model::trips {phases comparator} {
+    set high [mean [lmap code {0 63} {dict get $phases $code vth_high}]]
+    set low [mean [lmap code {0 63} {dict get $phases $code vth_low}]]
+    list [expr {$high + [dict get $comparator offset_high]}] [expr {$low + [dict get $comparator offset_low]}]
+}
+
 # Parameters from block figures: the quad and the string from the dc sweeps,
 # the comparator's offsets, lag and overdrive from its own trip sweeps and
 # driven ramps, and from the running oscillator at codes 0 and 63 alone the
 # virtual grounds' error (the ota's unity-gain frequency and chopped offset),
-# the capacitance that the ramp slope gives, the thresholds and the applied
-# reference. No period enters the fit. The delay from a trip point to the
-# turn of the ramp at codes 0 and 63 becomes a check of the model's own, from
-# its equations through one reversal (proc check_delays).
-proc model::fit {dc phases start_time comparator} {
+# the capacitance that the ramp slope gives, the thresholds, the applied
+# reference and the integrator's turn, from the delays in place after each
+# reversal (inplace, code to the dict of proc reversal_delays). No period
+# enters the fit. The delay in place from a trip point to the reversal
+# becomes the comparator's check (proc check_delays).
+proc model::fit {dc phases start_time comparator inplace} {
     lassign [fit_quad $dc] quad quad_residual
     set low [dict get $phases 0]
     set high [dict get $phases 63]
@@ -767,22 +861,36 @@ proc model::fit {dc phases start_time comparator} {
         error "the capacitance from the ramp at code 0 differs by [format %.3f $c_spread]% from that at code 63"
     }
 
-    set thresholds [list [mean [lmap p [list $low $high] {dict get $p vth_high}]] [mean [lmap p [list $low $high] {dict get $p vth_low}]]]
+    set trips [trips $phases $comparator]
     set offset_high [dict get $comparator offset_high]
     set offset_low [dict get $comparator offset_low]
-    set trips [list [expr {[lindex $thresholds 0] + $offset_high}] [expr {[lindex $thresholds 1] + $offset_low}]]
-    set checks [dict create]
+    set tau [dict get $comparator tau_comparator]
+    set overdrive [dict get $comparator v_overdrive]
+    set reversals [dict create]
     foreach code {0 63} {
         set phase [dict get $phases $code]
         dict with phase {
             lassign [conductances $quad $vc1 [expr {$vc1 - $dv}] $vcm_in $vcm_ground] g gn
         }
-        set reversal [dict create g [expr {$g / $c}] gn [expr {$gn / $c}] vin [dict get $phase vin] \
-            wu $wu vos $vos span [expr {[lindex $trips 0] - [lindex $trips 1]}]]
-        set model [delay_of [dict get $comparator tau_comparator] [dict get $comparator v_overdrive] $reversal]
+        dict set reversals $code [dict create g [expr {$g / $c}] gn [expr {$gn / $c}] vin [dict get $phase vin] \
+            wu $wu vos $vos span [expr {[lindex $trips 0] - [lindex $trips 1]}] \
+            tran_turn [dict get $inplace $code turn] half [expr {0.5e-6 / [dict get $phase freq_mhz]}]]
+    }
+    set turns [fit_turn $tau $overdrive $reversals]
+
+    # the comparator in place against its driven ramps, and the whole delay
+    # from the trip point to the turn with the fitted turn
+    set checks [dict create]
+    foreach code {0 63} {
+        set phase [dict get $phases $code]
+        set half [dict get $reversals $code half]
+        lassign [delay_of $tau $overdrive [dict merge [dict get $reversals $code] [dict create tau_turn [dict get $turns $code tau_turn]]]] model
         set tran [turn_delay $phase {*}$trips]
-        set share [expr {100 * ($model - $tran) * 2e6 * [dict get $phase freq_mhz]}]
-        dict set checks $code [dict create tran $tran model $model share_pct $share]
+        dict set checks $code [dict create {*}[comparator_check $tau $overdrive [expr {0.5 * [dict get $phase slope]}] \
+            [dict get $inplace $code comparator] $half] \
+            turn_tran [dict get $turns $code tran] turn_model [dict get $turns $code model] \
+            tau_turn [dict get $turns $code tau_turn] tran $tran model $model \
+            share_pct [expr {100 * ($model - $tran) / $half}]]
     }
     set parameters [dict merge [dict filter $comparator key tau_comparator v_overdrive fit_*] [dict create \
         vc1 [mean [lmap p [list $low $high] {dict get $p vc1}]] \
@@ -790,7 +898,7 @@ proc model::fit {dc phases start_time comparator} {
         kp_per_c [expr {[dict get $quad kp_per_c] / $c}] theta [dict get $quad theta] \
         gn_scale [dict get $quad gn_scale] gn_slope [dict get $quad gn_slope] \
         vin [mean [lmap p [list $low $high] {dict get $p vin}]] \
-        vth_high [lindex $thresholds 0] vth_low [lindex $thresholds 1] \
+        vth_high [expr {[lindex $trips 0] - $offset_high}] vth_low [expr {[lindex $trips 1] - $offset_low}] \
         vcm_out [mean [lmap p [list $low $high] {dict get $p vcm_out}]] \
         vcm_in [mean [lmap p [list $low $high] {dict get $p vcm_in}]] \
         vcm_ground [mean [lmap p [list $low $high] {dict get $p vcm_ground}]] \
@@ -804,17 +912,38 @@ proc model::fit {dc phases start_time comparator} {
         dict set parameters dv_$code [dict get $point dv]
         incr code
     }
+
+    # the turn's time constant moves with g between codes 0 and 63, in the
+    # model's own terms
+    foreach code {0 63} name {low high} {
+        set point [lindex $dc $code]
+        dict set parameters g_turn_$name [lindex [conductances $parameters [dict get $parameters vc1] \
+            [expr {[dict get $parameters vc1] - [dict get $point dv]}] [dict get $parameters vcm_in] [dict get $parameters vcm_ground]] 0]
+        dict set parameters tau_turn_$name [dict get $turns $code tau_turn]
+    }
     return $parameters
 }
 
-# The model's delay to the turn at codes 0 and 63 meets the transistors'
-# within 1.2% of the half period, the most that the model may read above the
-# transistors in the trim's budget.
+# the comparator's delay in place from the trip point to the reversal (s)
+# against its driven ramps' lag and overdrive at outp's slope (V/s), with its
+# share of the half period
+proc model::comparator_check {tau overdrive slope measured half} {
+    set predicted [lag_delay $tau $overdrive $slope]
+    dict create comparator_tran $measured comparator_model $predicted \
+        comparator_share_pct [expr {100 * ($predicted - $measured) / $half}]
+}
+
+# The comparator's delay in place from the trip point to the reversal at
+# codes 0 and 63 meets the lag and overdrive from its driven ramps within
+# 0.5% of the half period. The fit's other residuals are held to 0.5% as
+# well, and the comparator's miss moves the period by its share at every
+# code, so this leaves the rest of the 1.2% that the model may read above
+# the transistors to the predictions between codes 0 and 63.
 proc model::check_delays {checks} {
     dict for {code check} $checks {
         dict with check {}
-        if {abs($share_pct) > 1.2} {
-            error [format "the model's delay from the trip point to the turn at code %d is %.3f ns against %.3f ns on the transistors, %.3f%% of the half period, more than 1.2%%" $code [expr {1e9 * $model}] [expr {1e9 * $tran}] $share_pct]
+        if {abs($comparator_share_pct) > 0.5} {
+            error [format "the comparator's delay from the trip point to the reversal at code %s is %.3f ns in place against %.3f ns from its driven ramps, %.3f%% of the half period, more than 0.5%%" $code [expr {1e9 * $comparator_tran}] [expr {1e9 * $comparator_model}] $comparator_share_pct]
         }
     }
 }

@@ -311,7 +311,12 @@ proc fit_model {folder vdd file} {
     set offsets [list [dict get $comparator offset_high] [dict get $comparator offset_low]]
     set phases [stretches $table $fit_schedule $vdd $offsets]
     set period [expr {1e-6 / [dict get $phases 63 freq_mhz]}]
-    set parameters [model::fit [model::dc_figures $folder] $phases [start_time $table $vdd $period] $comparator]
+    set trips [model::trips $phases $comparator]
+    set inplace [dict create]
+    foreach code {0 63} {
+        dict set inplace $code [model::reversal_delays $table [dict get $phases $code] $trips]
+    }
+    set parameters [model::fit [model::dc_figures $folder] $phases [start_time $table $vdd $period] $comparator $inplace]
     print_fit $parameters $phases
     set osdi [model::compile $folder]
     write_file [file join $folder model_card.spice] "[model::card fitted $parameters]\n"
@@ -346,18 +351,18 @@ proc print_comparator {comparator} {
 }
 
 proc print_fit {parameters phases} {
-    set worst 0.0
     dict for {code check} [dict get $parameters fit_delay_checks] {
+        figure tran_reversal_code${code}_ns [expr {1e9 * [dict get $check comparator_tran]}]
+        figure model_reversal_code${code}_ns [expr {1e9 * [dict get $check comparator_model]}]
+        figure comparator_check_code${code}_ns [expr {1e9 * ([dict get $check comparator_model] - [dict get $check comparator_tran])}]
+        figure comparator_check_code${code}_pct [dict get $check comparator_share_pct]
+        figure tran_turn_code${code}_ns [expr {1e9 * [dict get $check turn_tran]}]
+        figure model_turn_code${code}_ns [expr {1e9 * [dict get $check turn_model]}]
+        figure fit_tau_turn_code${code}_ns [expr {1e9 * [dict get $check tau_turn]}]
         figure tran_delay_code${code}_ns [expr {1e9 * [dict get $check tran]}]
         figure model_delay_code${code}_ns [expr {1e9 * [dict get $check model]}]
-        set residual [expr {1e9 * ([dict get $check model] - [dict get $check tran])}]
-        figure delay_check_code${code}_ns $residual
         figure delay_check_code${code}_pct [dict get $check share_pct]
-        if {abs($residual) > abs($worst)} {
-            set worst $residual
-        }
     }
-    figure delay_check_residual_ns $worst
     foreach code [lsort -integer [dict keys $phases]] {
         set phase [dict get $phases $code]
         figure tran_slope_code${code}_v_per_us [expr {1e-6 * [dict get $phase slope]}]
@@ -546,14 +551,15 @@ proc bench_trim {folder vdd} {
         fail $message
     }
 
-    # the delay check of the fit, judged once every figure is out
+    # the comparator's check of the fit, judged once every figure is out
     set checks [dict create]
     foreach code {0 63} {
-        foreach {key name} [list tran tran_delay_code${code}_ns model model_delay_code${code}_ns share_pct delay_check_code${code}_pct] {
+        foreach {key name} [list comparator_tran tran_reversal_code${code}_ns comparator_model model_reversal_code${code}_ns \
+                comparator_share_pct comparator_check_code${code}_pct] {
             if {![regexp -line "^$name = (\\S+)$" $choice -> value]} {
                 fail "the model search printed no $name"
             }
-            dict set checks $code $key [expr {$key eq "share_pct" ? $value : 1e-9 * $value}]
+            dict set checks $code $key [expr {$key eq "comparator_share_pct" ? $value : 1e-9 * $value}]
         }
     }
     if {[catch {model::check_delays $checks} message]} {
