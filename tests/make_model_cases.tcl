@@ -179,3 +179,36 @@ proc driven {stop} {
 }
 write [file join $folder driven_good.txt] [driven 1.1e-6]
 write [file join $folder driven_short.txt] [driven 1.05e-6]
+
+# The reference across the quad in place, reversing 2 ns before each turn
+# of the ramp at 100, 200, 300 and 400 ns, through 0.2 ns; the second table
+# misses the reversal before the turn at 300 ns.
+proc reference {reversals} {
+    set times {}
+    for {set t 0.0} {$t <= 450e-9} {set t [expr {$t + 1e-9}]} {
+        lappend times $t
+    }
+    foreach event $reversals {
+        foreach d {-0.1e-9 0 0.1e-9} {
+            lappend times [expr {$event + $d}]
+        }
+    }
+    set lines [list "time  v(xdut.in1)  v(xdut.in2)"]
+    foreach t [lsort -real -unique [lmap t $times {format %.10e $t}]] {
+        set state 1.0
+        foreach event $reversals {
+            if {$t >= $event + 0.1e-9} {
+                set state [expr {-$state}]
+            } elseif {$t > $event - 0.1e-9} {
+                set state [expr {$state * ($event - $t) / 0.1e-9}]
+                break
+            } else {
+                break
+            }
+        }
+        lappend lines [row [list $t [expr {0.35 + $state * 0.2}] [expr {0.35 - $state * 0.2}]]]
+    }
+    return [join $lines \n]\n
+}
+write [file join $folder reversal_good.txt] [reference {98e-9 198e-9 298e-9 398e-9}]
+write [file join $folder reversal_missing.txt] [reference {98e-9 198e-9 398e-9}]

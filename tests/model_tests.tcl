@@ -180,9 +180,37 @@ check lag_bound {[fails_with {model::fit_lag $slow} "*tau_comparator sits on its
 set bent [lmap point $fit_points delay {3e-9 1e-9 3e-9 1e-9} {dict set point delay $delay}]
 check lag_residual {[fails_with {model::fit_lag $bent} "*exceeds 0.5%*"]}
 
-# the delay check of the model against the transistors at codes 0 and 63
-check delay_check_met {![catch {model::check_delays {0 {tran 4e-9 model 4.1e-9 share_pct 0.07}}}]}
-check delay_check_missed {[fails_with {model::check_delays {0 {tran 4e-9 model 5e-9 share_pct 1.3} 63 {tran 4e-9 model 4e-9 share_pct 0}}} "*code 0 is 5.000 ns against 4.000 ns*1.300%*"]}
+# the delays in place after each trip point: 4 ns to the reversal of the
+# reference and 2 ns from it to the turn, and a turn with no reversal before it
+set turns {}
+foreach t {100e-9 200e-9 300e-9 400e-9} sign {1 -1 1 -1} {
+    set level [expr {$sign * 0.1}]
+    lappend turns [list $t [expr {$sign * 1e6}] [expr {$level - $sign * 1e6 * ($t - 6e-9)}] [expr {$t - 20e-9}]]
+}
+set phase [dict create turns $turns vcm_out 0.35]
+set inplace [model::reversal_delays [measure::read_table [file join $cases reversal_good.txt]] $phase {0.40 0.30}]
+check reversal_comparator {[near [dict get $inplace comparator] 4e-9 1e-12]} $inplace
+check reversal_turn {[near [dict get $inplace turn] 2e-9 1e-12]} $inplace
+check reversal_missing {[fails_with {model::reversal_delays [measure::read_table [file join $cases reversal_missing.txt]] $phase {0.40 0.30}} "*no reversal of the reference across the quad*turn at 3e-07 s*"]}
+
+# the integrator's turn moves the model's turn by its time constant and not
+# its reversal, the fit finds a time constant back from its delay, and a
+# transistor turn sooner than the model's with none sits on its bound
+set reversal {g 4.22e6 gn 4.38e7 vin 0.391 wu 6.1e8 vos 0 span 0.0987 half 140e-9}
+lassign [model::delay_of 5.4e-9 0.64e-3 $reversal] plain plain_reversal
+lassign [model::delay_of 5.4e-9 0.64e-3 [dict merge $reversal {tau_turn 0.3e-9}]] turned turned_reversal
+check turn_shift {[near [expr {$turned - $plain}] 0.3e-9 5e-12] && [near $turned_reversal $plain_reversal 1e-12]} "$plain $turned"
+set turn [model::fit_turn 5.4e-9 0.64e-3 [dict create 0 [dict merge $reversal [dict create tran_turn [expr {$turned - $turned_reversal}]]]]]
+check turn_fit {[near [dict get $turn 0 tau_turn] 0.3e-9 2e-12]} $turn
+check turn_bound {[fails_with {model::fit_turn 5.4e-9 0.64e-3 [dict create 0 [dict merge $reversal [dict create tran_turn [expr {$plain - $plain_reversal - 0.1e-9}]]]]} "*integrator's turn at code 0*sits on its bound*"]}
+
+# The comparator's check at codes 0 and 63: the driven ramps' lag against
+# the delay in place. A lag wrong by a factor of 2 fails it.
+set measured [model::lag_delay 5.4e-9 0.64e-3 2.35e6]
+set healthy [model::comparator_check 5.4e-9 0.64e-3 2.35e6 [expr {$measured + 0.1e-9}] 54e-9]
+check comparator_check_met {![catch {model::check_delays [dict create 0 $healthy 63 $healthy]}]} $healthy
+set doubled [model::comparator_check 10.8e-9 0.64e-3 2.35e6 $measured 54e-9]
+check comparator_check_doubled {[fails_with {model::check_delays [dict create 0 $healthy 63 $doubled]} "*comparator's delay*at code 63 is*in place against*more than 0.5%*"]} $doubled
 
 # the sweep reads the comp bench's figures: three slopes, one, or a plain
 # failure on a missing name
