@@ -69,9 +69,9 @@ Once rst_n and EN are both high, the release passes two flops on clk_ref and the
 
 ## Model
 
-The model (`model/telrix_osc.va`, compiled by OpenVAF) has the ports of telrix_osc. It integrates the quad's current with the conductance of the EKV form with gate-dependent mobility and slope factor ("Study and Modelling of the MRC", section 3.6), less the output-port conductance times the OTA's input error, which carries the OTA's finite gain, one pole and its chopped offset. The comparator is a first-order lag after a smooth decision that comes once the ramp has passed the trip point, the threshold plus the comparator's offset at that threshold, by an overdrive, the switches follow that decision, and a start timer holds CLKOUT low after EN. It uses no events. The threshold, body-effect and decision-width defaults of the .va are the fit's own constants as well.
+The model (`model/telrix_osc.va`, compiled by OpenVAF) has the ports of telrix_osc. It integrates the quad's current with the conductance of the EKV form with gate-dependent mobility and slope factor ("Study and Modelling of the MRC", section 3.6), less the output-port conductance times the OTA's input error, which carries the OTA's finite gain, one pole and its chopped offset. The quad's current follows each reversal of the reference through a first-order lag, the integrator's turn, whose time constant moves linearly with G between its values at codes 0 and 63. The comparator is a first-order lag after a smooth decision that comes once the ramp has passed the trip point, the threshold plus the comparator's offset at that threshold, by an overdrive, the switches follow that decision, and a start timer holds CLKOUT low after EN. It uses no events. The threshold, body-effect and decision-width defaults of the .va are the fit's own constants as well.
 
-Its parameters come from block figures of the very instances, and the same mismatch draw, that the transistors then run, and no period or frequency enters the fit. Three dc sweeps of the code with the loop held give the string's table and the quad's G and g_N with the virtual grounds forced, and an ac analysis of the held state gives the integrating capacitance. The comparator's own instance then runs with the integrator held. Slow sweeps of outp at 20 mV/us over 80 mV either side of each threshold, with the threshold node held at its tap, give the offset at each threshold, outp less the threshold where the decision crosses half the supply, as the mean of the rising and falling sweep. Ramps of outp through those trip points at 0.5, 1, 2 and 3.5 mV/ns, with the threshold loop free, give the delay from the trip point to the reversal of the reference across the quad, and the comparator's lag and overdrive are fitted to them by least squares, each residual counted as its share of the half period at its slope. From the running oscillator at codes 0 and 63 alone the fit takes the virtual grounds' error, the ramp slope, the thresholds and the reference applied across the quad. The delay from a trip point to the turn of the ramp at codes 0 and 63 is a check: the bench prints the model's own delay, integrated through one reversal, beside the transistors' and fails when they part by more than 1.2% of the half period. The agree bench then compares model and transistors at codes 16, 32 and 48 of the same transient, each a prediction, and so is every chosen code of the trim bench but 0 and 63. The sweep bench runs no transient at all: besides the dc sweeps and the capacitance it takes the OTA's bandwidth from the ota_fd bench, and the comparator's thresholds, offsets and delays from the comp bench and the buffer's delay to Q from the outbuf bench, at the same corner, so its absolute frequency reads a few percent high while the steps that it judges follow the quad and the string. It reads offset_high_mv, offset_low_mv, vth_high_v, vth_low_v, delay_rise_ns and delay_fall_ns of the comp bench, and where that bench prints delay_rise_slow_ns, delay_fall_slow_ns, delay_rise_fast_ns and delay_fall_fast_ns as well, it fits the lag and overdrive to the three slopes of 0.7, 2 and 3.5 mV/ns as the trim bench does; otherwise the lag holds the whole delay at 2 mV/ns. Every bench fails when a fit residual exceeds 0.5%, a parameter sits on its bound, ngspice fails, a block figure is missing, the transistors resume at another code than the search chose, or VC1 - VC2 at the chosen code differs by more than 1 mV between the fit and the running transistors. The trim and agree benches also fail when the comparator's trip lies within 1 mV of its sweep's edge or moves by more than 1 mV between the two sweeps, when the last three periods of any stretch spread by more than 0.1%, and when the sample is out of the trim's range, code 63 below 7.76 MHz or code 0 above 8.24 MHz, which they print before any fit step. On the trim bench the run pauses after code 0, the search runs with telrix_trim in d_cosim under Verilator on the fitted model, and the transistors resume at the chosen code.
+Its parameters come from block figures of the very instances, and the same mismatch draw, that the transistors then run, and no period or frequency enters the fit. Three dc sweeps of the code with the loop held give the string's table and the quad's G and g_N with the virtual grounds forced, and an ac analysis of the held state gives the integrating capacitance. The comparator's own instance then runs with the integrator held. Slow sweeps of outp at 20 mV/us over 80 mV either side of each threshold, with the threshold node held at its tap, give the offset at each threshold, outp less the threshold where the decision crosses half the supply, as the mean of the rising and falling sweep. Ramps of outp through those trip points at 0.5, 1, 2 and 3.5 mV/ns, with the threshold loop free, give the delay from the trip point to the reversal of the reference across the quad, and the comparator's lag and overdrive are fitted to them by least squares, each residual counted as its share of the half period at its slope. From the running oscillator at codes 0 and 63 alone the fit takes the virtual grounds' error, the ramp slope, the thresholds, the reference applied across the quad and the delay from the reversal of the reference (IN1 - IN2 crossing zero) to the turn of the ramp. The turn's time constant at each code is the one that gives the model, integrated through one reversal, the transistors' delay after the reversal. The delay in place from a trip point to that reversal is the comparator's check: the bench prints it beside the delay that the lag and overdrive from the driven ramps give at the ramp's slope, and fails when they part by more than 0.5% of the half period at code 0 or 63. It prints the whole delay from the trip point to the turn of both as well. The agree bench then compares model and transistors at codes 16, 32 and 48 of the same transient, each a prediction, and so is every chosen code of the trim bench but 0 and 63. The sweep bench runs no transient at all: besides the dc sweeps and the capacitance it takes the OTA's bandwidth from the ota_fd bench, and the comparator's thresholds, offsets and delays from the comp bench and the buffer's delay to Q from the outbuf bench, at the same corner, so its absolute frequency reads a few percent high while the steps that it judges follow the quad and the string. Having no delay in place, its model holds no integrator's turn. It reads offset_high_mv, offset_low_mv, vth_high_v, vth_low_v, delay_rise_ns and delay_fall_ns of the comp bench, and where that bench prints delay_rise_slow_ns, delay_fall_slow_ns, delay_rise_fast_ns and delay_fall_fast_ns as well, it fits the lag and overdrive to the three slopes of 0.7, 2 and 3.5 mV/ns as the trim bench does; otherwise the lag holds the whole delay at 2 mV/ns. Every bench fails when a fit residual exceeds 0.5%, a parameter sits on its bound, ngspice fails, a block figure is missing, the transistors resume at another code than the search chose, or VC1 - VC2 at the chosen code differs by more than 1 mV between the fit and the running transistors. The trim and agree benches also fail when a turn at code 0 or 63 has no reversal of the reference between the trip point and itself, when the comparator's trip lies within 1 mV of its sweep's edge or moves by more than 1 mV between the two sweeps, when the last three periods of any stretch spread by more than 0.1%, and when the sample is out of the trim's range, code 63 below 7.76 MHz or code 0 above 8.24 MHz, which they print before any fit step. On the trim bench the run pauses after code 0, the search runs with telrix_trim in d_cosim under Verilator on the fitted model, and the transistors resume at the chosen code.
 
 ## Results
 
@@ -159,7 +159,7 @@ The clean-clone `.ci/run` at commit 4640b77, with an empty HOME on 8 cores and t
 | sar_tb, flow | none | 2 | 1.9 | 93 (flow) | | 30 and 10 |
 | faults (dac_tap_slip on sweep, miller_wrong_node on stb, trim_window_long on sar_tb) | as their benches | 9 | 8.8 | 172 (sweep at ff_cold) | | as their benches |
 
-Every time-out is more than four times the slowest run of its bench in that run. After that CI run the trim and agree benches gained the comparator's slow sweeps and driven ramps on its own instance before their transient, and longer stretches after each step (code 0 until 4.9 us, the chosen code until 6.4 us and the agree bench until 8.9 us), and CI has not been run on them. One trim run at ff_cold with mismatch off (`signoff sim signoff/telrix.toml trim --corner ff_cold --samples 0 -j 1`, on a machine shared with other work) took 344.8 CPU seconds before the change, with 20,310 and 24,918 time points written before and after the pause, and 338.1 CPU seconds with the code-0 window 0.2 us shorter than now, with 21,911 and 26,980 time points and 1,504 and 2,166 more in the sweeps and the driven ramps. The previous release's clean-clone CI took 146 to 165 CPU minutes on such a machine, when the sweep and its fault ran a whole-oscillator transient each.
+Every time-out is more than four times the slowest run of its bench in that run. After that CI run the trim and agree benches gained the comparator's slow sweeps and driven ramps on its own instance before their transient, and longer stretches after each step (code 0 until 4.9 us, the chosen code until 6.4 us and the agree bench until 8.9 us), and CI has not been run on them. One trim run at ff_cold with mismatch off (`signoff sim signoff/telrix.toml trim --corner ff_cold --samples 0 -j 1`, on a machine shared with other work) took 344.8 CPU seconds before the change, with 20,310 and 24,918 time points written before and after the pause, and 338.1 CPU seconds with the code-0 window 0.2 us shorter than now, with 21,911 and 26,980 time points and 1,504 and 2,166 more in the sweeps and the driven ramps. With the integrator's turn in the model and the present code-0 window the same command took 325.2 CPU seconds, while the agree bench ran beside it. The previous release's clean-clone CI took 146 to 165 CPU minutes on such a machine, when the sweep and its fault ran a whole-oscillator transient each.
 
 ## Documents
 

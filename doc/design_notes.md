@@ -348,6 +348,32 @@ With its inputs held and the chopper reversing with Q, the ota drives 16 to 20 m
 
 At ss_hot, seed 5 of the trim bench (four samples, before this change), the periods within the code-0 window spread by 0.28% to 0.51% and those within the window at the chosen code by 0.30% to 0.35%. VC1 and VC2 moved together after each step: at sample 4 VC1 fell by 4.6 mV from 0.4 us to 1.6 us after the step from code 63 to 0, while VC1 - VC2 over the middle of each ramp moved by 0.5 mV. The regulator's output and the string drift after the load step of the gates' charge, and the quad follows the gate levels as well as their difference. Every window now fails when its last three periods spread by more than 0.1%. With the code-0 window 0.8 us after its step the last three spread by 0.115% at ss_hot with mismatch off (agree bench) and by 0.109% at sample 1 of seed 5 (trim bench), so that window starts 1 us after its step and holds 1.4 us, and the window at the chosen code starts 0.9 us after its step.
 
-## Lag from the driven ramps against the delay in place
+## The integrator's turn after the reversal
 
-With the lag and overdrive from the driven ramps, the model's delay from a trip point to the turn meets the transistors' within -0.14 to +0.23 ns at code 0 but falls short by 0.23 to 0.61 ns at code 63, 0.8% to 1.2% of the half period (trim bench at ff_cold with mismatch off, at tt samples 1 and 2 and at ss_hot seed 5, agree bench at ss_hot). The model therefore runs faster than before at high codes: at ss_hot it read 0.49% to 1.11% above the transistors at the chosen codes 48 to 53 of seed 5, and the agree bench read +1.11% at code 48 and +2.50% at code 63 against -0.46% at code 48 before. The miss lies after the reversal of the reference, in the integrator's turn, which the model holds as one pole of the ota, and it stands in signoff/pending.
+With the comparator's lag and overdrive from its driven ramps alone, the model's delay from a trip point to the turn of the ramp fell short of the transistors' at code 63, and the model read high at high codes. The trim and agree benches now split the delay in place at codes 0 and 63 at the reversal of the reference across the quad, where IN1 - IN2 crosses zero. The comparator's part meets what its driven ramps give at the ramp's slope, and the miss lay in the part after the reversal, the integrator's turn, which the model held as the ota's one pole alone. That pole gives nearly the same delay after the reversal at every code, about 1.55 ns at ss_hot, while the transistors' delay grows from code 0 to code 63.
+
+The fitted time constant of the turn is what the transistors add after the reversal to the ota's pole. It grows from code 0 to code 63 about as the ramp's slope does, while g_N falls and the virtual ground's capacitance stays, so the turn follows the ramp's slope as an ota that slews would. Per unit slope it is about four times larger at ss_hot than at ff_cold, where the fitted ota bandwidth is 1.8 times higher. The table gives the runs below with mismatch off (agree bench) and the trim bench's samples at ss_hot.
+
+| Run | slope, code 0 and 63 (V/us) | delay after the reversal, code 0 and 63 (ns) | time constant, code 0 and 63 (ns) | slope ratio | G ratio | g_N ratio |
+|---|---|---|---|---|---|---|
+| agree, ff_cold | 2.810, 8.673 | 0.918, 1.084 | 0.093, 0.249 | 3.09 | 3.03 | 0.867 |
+| agree, ss_hot | 1.537, 4.706 | 1.729, 2.073 | 0.177, 0.503 | 3.06 | 3.02 | 0.798 |
+| trim, ss_hot sample 1 | 1.494, 4.632 | 1.926, 2.127 | 0.199, 0.498 | 3.10 | 3.04 | 0.801 |
+| trim, ss_hot sample 2 | 1.545, 4.742 | 1.846, 2.127 | 0.202, 0.532 | 3.07 | 3.02 | 0.794 |
+| trim, ss_hot seed 5 sample 1 | 1.509, 4.634 | 1.601, 1.996 | 0.143, 0.466 | 3.07 | 3.04 | 0.806 |
+| trim, ss_hot seed 5 sample 2 | 1.552, 4.723 | 1.602, 2.034 | 0.160, 0.503 | 3.04 | 3.01 | 0.799 |
+| trim, ss_hot seed 5 sample 3 | 1.649, 4.899 | 0.874, 1.846 | 0.067, 0.521 | 2.97 | 3.00 | 0.781 |
+
+The model's quad current now follows each reversal through a first-order lag (tau_turn_low, tau_turn_high, g_turn_low and g_turn_high in model/telrix_osc.va), whose time constant moves linearly with g between its values at codes 0 and 63. At one reference g sets the ramp's slope, so this is the slope's form in the model's own terms. The fit finds each time constant by secant steps on the model's own delay after the reversal (proc delay_of) and fails when it sits on 0 or 20 ns, when a turn has no reversal between the trip point and itself, or when the delay after the reversal misses by more than 0.5% of the half period. Seed 5 sample 3, whose ota has a chopped offset of 1.34 mV against at most 0.27 mV in the others, turned 0.874 ns after the reversal at code 0 and needed 0.067 ns, the nearest to the bound of any run here.
+
+The comparator's check is now the delay in place from the trip point to the reversal against the driven ramps' lag and overdrive at half the ramp's slope, each residual taken as its share of the half period and failing above 0.5%. It read 0.035% and 0.048% at codes 0 and 63 at ff_cold, and 0.137% to 0.244% at code 0 and -0.177% to -0.284% at code 63 at ss_hot. A lag of twice its fitted value reads 6.9% at 2.35 mV/ns and a half period of 54 ns (tests/model_tests.tcl).
+
+| Run | code | model against transistors (%) |
+|---|---|---|
+| agree, ff_cold | 0 and 63, fitted | +0.276, -0.019 |
+| agree, ff_cold | 16, 32, 48 | +0.265, +0.149, -0.063 |
+| agree, ss_hot | 0 and 63, fitted | -0.166, +0.675 |
+| trim, ss_hot samples 1 and 2 | 55, 53 | -0.418, -0.289 |
+| trim, ss_hot seed 5 samples 1 to 3 | 54, 53, 50 | -0.260, -0.078, -0.473 |
+
+The agree bench at ss_hot failed its own settling check at code 48, where the last three periods spread by 0.103% against 0.1%, so it gave no predicted figure. Its fitted codes and the stretches at codes 16 and 32 had settled. The same run's table, read through the bench's procs with the settling check reported and not enforced, gave -0.290%, -0.308% and -0.162% at codes 16, 32 and 48. The runs were `signoff sim signoff/telrix.toml agree --corner ss_hot,ff_cold --samples 0 -j 2`, `signoff sim signoff/telrix.toml trim --corner ss_hot --samples 2 -j 3` and the same with `--samples 3 --seed 5`.
