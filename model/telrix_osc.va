@@ -121,7 +121,9 @@ module telrix_osc(VDD, VSS, VREFP, VREFN, IBIAS, EN, CODE5, CODE4, CODE3, CODE2,
     // whose time constant grows with the ramp's slope, so with g, as the
     // delays in place at codes 0 and 63 give it.
     tau_turn = max(tau_turn_low + (tau_turn_high - tau_turn_low) * (g - g_turn_low) / (g_turn_high - g_turn_low), 0);
-    I(current) <+ g_scale * (tau_turn * ddt(V(current)) + V(current) - state);
+    // Keep the time constant inside ddt: as a factor outside it OpenVAF adds
+    // an implicit equation, which is singular where the time constant is zero.
+    I(current) <+ g_scale * (ddt(tau_turn * V(current)) + V(current) - state);
     vin_applied = V(current) * vin * V(VREFP, VREFN) / vref_nominal;
 
     // integrator, with the loss of the ota's input error against g_n
