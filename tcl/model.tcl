@@ -627,7 +627,7 @@ proc model::reversal_delays {table phase trips} {
         lappend comparator [expr {$reversal - $trip}]
         lappend integrator [expr {$t - $reversal}]
     }
-    return [dict create comparator [mean $comparator] turn [mean $integrator] count [llength $comparator]]
+    return [dict create comparator [mean $comparator] turn [mean $integrator]]
 }
 
 # The integrator's turn at codes 0 and 63: the time constant of the quad's
@@ -935,10 +935,10 @@ proc model::comparator_check {tau overdrive slope measured half} {
 
 # The comparator's delay in place from the trip point to the reversal at
 # codes 0 and 63 meets the lag and overdrive from its driven ramps within
-# 0.5% of the half period. The fit's other residuals are held to 0.5% as
-# well, and the comparator's miss moves the period by its share at every
-# code, so this leaves the rest of the 1.2% that the model may read above
-# the transistors to the predictions between codes 0 and 63.
+# 0.5% of the half period. A miss moves the frequency by about twice its
+# share, since the ramp runs on by the miss and then comes back, so this
+# holds the comparator's own error to 1% of the 1.2% that the model may
+# read above the transistors.
 proc model::check_delays {checks} {
     dict for {code check} $checks {
         dict with check {}

@@ -159,7 +159,7 @@ The clean-clone `.ci/run` at commit 4640b77, with an empty HOME on 8 cores and t
 | sar_tb, flow | none | 2 | 1.9 | 93 (flow) | | 30 and 10 |
 | faults (dac_tap_slip on sweep, miller_wrong_node on stb, trim_window_long on sar_tb) | as their benches | 9 | 8.8 | 172 (sweep at ff_cold) | | as their benches |
 
-Every time-out is more than four times the slowest run of its bench in that run. After that CI run the trim and agree benches gained the comparator's slow sweeps and driven ramps on its own instance before their transient, and longer stretches after each step (code 0 until 4.9 us, the chosen code until 6.4 us and the agree bench until 8.9 us), and CI has not been run on them. One trim run at ff_cold with mismatch off (`signoff sim signoff/telrix.toml trim --corner ff_cold --samples 0 -j 1`, on a machine shared with other work) took 344.8 CPU seconds before the change, with 20,310 and 24,918 time points written before and after the pause, and 338.1 CPU seconds with the code-0 window 0.2 us shorter than now, with 21,911 and 26,980 time points and 1,504 and 2,166 more in the sweeps and the driven ramps. With the integrator's turn in the model and the present code-0 window the same command took 325.2 CPU seconds, while the agree bench ran beside it. The previous release's clean-clone CI took 146 to 165 CPU minutes on such a machine, when the sweep and its fault ran a whole-oscillator transient each.
+Every time-out is more than four times the slowest run of its bench in that run. After that CI run the trim and agree benches gained the comparator's slow sweeps and driven ramps on its own instance before their transient, and longer stretches after each step (code 0 until 4.9 us, the chosen code until 6.4 us and the agree bench until 8.9 us), and CI has not been run on them. One trim run at ff_cold with mismatch off (`signoff sim signoff/telrix.toml trim --corner ff_cold --samples 0 -j 1`, on a machine shared with other work) took 344.8 CPU seconds before the change, with 20,310 and 24,918 time points written before and after the pause, and 338.1 CPU seconds with the code-0 window 0.2 us shorter than now, with 21,911 and 26,980 time points and 1,504 and 2,166 more in the sweeps and the driven ramps. With the integrator's turn in the model and the present code-0 window the same command took 314.2 CPU seconds, while the agree bench ran beside it. The previous release's clean-clone CI took 146 to 165 CPU minutes on such a machine, when the sweep and its fault ran a whole-oscillator transient each.
 
 ## Documents
 

@@ -364,16 +364,21 @@ The fitted time constant of the turn is what the transistors add after the rever
 | trim, ss_hot seed 5 sample 2 | 1.552, 4.723 | 1.602, 2.034 | 0.160, 0.503 | 3.04 | 3.01 | 0.799 |
 | trim, ss_hot seed 5 sample 3 | 1.649, 4.899 | 0.874, 1.846 | 0.067, 0.521 | 2.97 | 3.00 | 0.781 |
 
-The model's quad current now follows each reversal through a first-order lag (tau_turn_low, tau_turn_high, g_turn_low and g_turn_high in model/telrix_osc.va), whose time constant moves linearly with g between its values at codes 0 and 63. At one reference g sets the ramp's slope, so this is the slope's form in the model's own terms. The fit finds each time constant by secant steps on the model's own delay after the reversal (proc delay_of) and fails when it sits on 0 or 20 ns, when a turn has no reversal between the trip point and itself, or when the delay after the reversal misses by more than 0.5% of the half period. Seed 5 sample 3, whose ota has a chopped offset of 1.34 mV against at most 0.27 mV in the others, turned 0.874 ns after the reversal at code 0 and needed 0.067 ns, the nearest to the bound of any run here.
+The model's quad current now follows each reversal through a first-order lag (tau_turn_low, tau_turn_high, g_turn_low and g_turn_high in model/telrix_osc.va), whose time constant moves linearly with g between its values at codes 0 and 63. At one reference g sets the ramp's slope, so this is the slope's form in the model's own terms. The fit finds each time constant by secant steps on the model's own delay after the reversal (proc delay_of) and fails when it sits on 0 or 20 ns, when a turn has no reversal between the trip point and itself, or when the delay after the reversal misses by more than 0.5% of the half period. The time constant stays inside ddt in the .va, since OpenVAF turns a factor outside it into an implicit equation that is singular where the time constant is zero, and the sweep bench's model, which has no turn, then failed its first time point. Seed 5 sample 3, whose ota has a chopped offset of 1.34 mV against at most 0.27 mV in the others, turned 0.874 ns after the reversal at code 0 and needed 0.067 ns, the nearest to the bound of any run here.
 
-The comparator's check is now the delay in place from the trip point to the reversal against the driven ramps' lag and overdrive at half the ramp's slope, each residual taken as its share of the half period and failing above 0.5%. It read 0.035% and 0.048% at codes 0 and 63 at ff_cold, and 0.137% to 0.244% at code 0 and -0.177% to -0.284% at code 63 at ss_hot. A lag of twice its fitted value reads 6.9% at 2.35 mV/ns and a half period of 54 ns (tests/model_tests.tcl).
+The model's frequency moves by about twice the shift of its turn, since the ramp runs on by the shift and then comes back. With the agree bench's card at ss_hot the turn lowered the model's frequency by 0.27% at code 0 and 1.86% at code 63, against 0.25% and 1.85% for four time constants over the period. The comparator's check is now the delay in place from the trip point to the reversal against the driven ramps' lag and overdrive at half the ramp's slope, each residual taken as its share of the half period and failing above 0.5%, which holds the comparator's own error to about 1% of the frequency. It read 0.035% and 0.048% at codes 0 and 63 at ff_cold, and 0.137% to 0.244% at code 0 and -0.177% to -0.284% at code 63 at ss_hot. A lag of twice its fitted value reads 6.9% at 2.35 mV/ns and a half period of 54 ns (tests/model_tests.tcl).
 
 | Run | code | model against transistors (%) |
 |---|---|---|
-| agree, ff_cold | 0 and 63, fitted | +0.276, -0.019 |
-| agree, ff_cold | 16, 32, 48 | +0.265, +0.149, -0.063 |
-| agree, ss_hot | 0 and 63, fitted | -0.166, +0.675 |
-| trim, ss_hot samples 1 and 2 | 55, 53 | -0.418, -0.289 |
-| trim, ss_hot seed 5 samples 1 to 3 | 54, 53, 50 | -0.260, -0.078, -0.473 |
+| agree, ff_cold | 0 and 63, fitted | +0.296, -0.065 |
+| agree, ff_cold | 16, 32, 48 | +0.296, +0.189, -0.007 |
+| agree, ss_hot | 0 and 63, fitted | -0.145, +0.717 |
+| trim, ff_cold | 13 | +0.024 |
+| trim, ss_hot samples 1 and 2 | 54, 53 | -0.475, -0.320 |
+| trim, ss_hot seed 5 samples 1 to 3 | 54, 53, 50 | -0.197, +0.051, -0.789 |
 
-The agree bench at ss_hot failed its own settling check at code 48, where the last three periods spread by 0.103% against 0.1%, so it gave no predicted figure. Its fitted codes and the stretches at codes 16 and 32 had settled. The same run's table, read through the bench's procs with the settling check reported and not enforced, gave -0.290%, -0.308% and -0.162% at codes 16, 32 and 48. The runs were `signoff sim signoff/telrix.toml agree --corner ss_hot,ff_cold --samples 0 -j 2`, `signoff sim signoff/telrix.toml trim --corner ss_hot --samples 2 -j 3` and the same with `--samples 3 --seed 5`.
+The agree bench at ss_hot failed its own settling check at code 48, where the last three periods spread by 0.103% against 0.1%, so it gave no predicted figure. Its fitted codes and the stretches at codes 16 and 32 had settled. The same run's table, read through the bench's procs with the settling check reported and not enforced, gave -0.253%, -0.272% and -0.144% at codes 16, 32 and 48.
+
+The trim search reads the model's frequency from a transient of 2 ns steps at the default tolerance. At seed 5 sample 3, code 50, that transient gave 7.931 MHz where one with reltol 1e-5 and steps of at most 1 ns gave 7.969 MHz, and with no turn in the card 8.031 MHz against 7.948 MHz. At seed 5 sample 2 the finer transient chose code 52 against 53. The chosen codes' errors above therefore carry up to about 1% of the search's own step error, which stands apart from the turn.
+
+The runs were `signoff sim signoff/telrix.toml agree --corner ss_hot,ff_cold --samples 0 -j 2`, `signoff sim signoff/telrix.toml trim --corner ss_hot --samples 2 -j 3`, the same with `--samples 3 --seed 5`, and `signoff sim signoff/telrix.toml trim --corner ff_cold --samples 0 -j 1`. The sweep bench at ss_hot gave step_max 1.625% and step_min 1.558% with no turn in its model.
