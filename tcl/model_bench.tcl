@@ -8,25 +8,25 @@ proc fail {message} {
 }
 
 # Stretches of the transistor run, code, step time and window (s). The
-# first starts at 2 us, when VC1 - VC2 at ss_hot has come back within 0.3% of
-# its overshoot at enable. After the step from code 63 to 0 the regulator
+# first starts at 2.2 us, where the last three periods at code 63 agree
+# within 0.1% with room at ss_hot (0.092% from 2 us). After the step from code 63 to 0 the regulator
 # and the string drift for about 1.5 us at ss_hot, so the code-0 window
 # starts 1 us after its step and holds 1.4 us, three periods at 2.5 MHz
 # whatever their phase. The window at the chosen code starts 0.9 us after its
-# step, and those of the smaller steps of the agree bench 0.7 us after
-# theirs. The model is fitted at codes 63 and 0 alone, and codes 16, 32 and
+# step, and so do those of the smaller steps of the agree bench, whose code-48
+# window spread by 0.103% at ss_hot when it started 0.7 us after. The model is fitted at codes 63 and 0 alone, and codes 16, 32 and
 # 48 are predictions.
 set fit_schedule {
-    63 0      {2.0e-6 2.5e-6}
-    0  2.5e-6 {3.5e-6 4.9e-6}
+    63 0      {2.2e-6 2.7e-6}
+    0  2.7e-6 {3.7e-6 5.1e-6}
 }
 set agree_schedule {
-    16 4.9e-6 {5.6e-6 6.4e-6}
-    32 6.4e-6 {7.1e-6 7.7e-6}
-    48 7.7e-6 {8.4e-6 8.9e-6}
+    16 5.1e-6 {6.0e-6 6.8e-6}
+    32 6.8e-6 {7.7e-6 8.3e-6}
+    48 8.3e-6 {9.2e-6 9.7e-6}
 }
-set fit_end 4.9e-6
-set chosen_window {5.8e-6 6.4e-6}
+set fit_end 5.1e-6
+set chosen_window {6.0e-6 6.6e-6}
 
 # The comparator's own instance before the transient: slow sweeps of outp,
 # 20 mV/us, through a window about each threshold, then driven ramps through
@@ -601,7 +601,9 @@ proc choose {folder vdd} {
         ".control" \
         "set num_threads=1" \
         "save done code5 code4 code3 code2 code1 code0 clkout" \
-        "tran 2n 121u" \
+        "* at the default tolerance the model's period read up to 0.5% short" \
+        "option reltol=1e-5" \
+        "tran 2n 121u 0 1n" \
         "meas tran t_done when v(done)=$half rise=1" \
         "meas tran first when v(clkout)=$half rise=1 from=116u" \
         "meas tran last when v(clkout)=$half rise=6 from=116u" \

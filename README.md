@@ -2,7 +2,7 @@
 
 Telrix is a self-calibrating 8 MHz relaxation oscillator on SKY130, intended as the fast system clock of automotive and industrial microcontrollers. A fully differential MRC-C integrator ramps between two thresholds taken from the bench references. A comparator watches the positive integrator output and, through transmission gates, reverses the reference on the MOS resistive circuit (the Czarnul quad) and selects the next threshold. The quad's conductance is linear in VC1 - VC2, which a 6-bit geometric string DAC sets, so the frequency rises by a near-constant ratio with each code step. A PTAT current down the string makes VC1 - VC2 track absolute temperature, and a regulator holds the top of the string at 1.525 V whatever the supply. A successive-approximation search, telrix_trim, trims the code at power-up against a 1 MHz reference clock.
 
-This release holds the whole oscillator as transistor circuits with the MRC-C core drawn in Magic, the trim search in SystemVerilog with its benches and its OpenROAD flow, and a Verilog-A model of the oscillator whose parameters come from block figures of the transistors at every corner and mismatch seed, which runs the search in ngspice. Block benches for every leaf cell run under `make corners` at the corners, at six crossings and under mismatch. Every row of the specification is met at every corner and seed. The OTA's offset under mismatch misses its own aim, and the mismatch sets of `make corners` were not rerun on the present cells; both stand in `signoff/pending`.
+This release holds the whole oscillator as transistor circuits with the MRC-C core drawn in Magic, the trim search in SystemVerilog with its benches and its OpenROAD flow, and a Verilog-A model of the oscillator whose parameters come from block figures of the transistors at every corner and mismatch seed, which runs the search in ngspice. Block benches for every leaf cell run under `make corners` at the corners, at six crossings and under mismatch. Every row of the specification is met at its four corners, and the rows that take mismatch samples at seeds 1 to 4 of each corner, which are the seeds that CI runs. The comparator decides alike at both thresholds at every corner and crossing (comp bench at 30 seeds). The OTA's offset under mismatch misses its own aim, and the whole-oscillator and budget sets of `make corners` were not rerun on the present cells; both stand in `signoff/pending`.
 
 ## Block diagram
 
@@ -29,7 +29,7 @@ This release holds the whole oscillator as transistor circuits with the MRC-C co
 |---|---|
 | mrc_core | Czarnul quad of four nfet_01v8_lvt (7 um by 10 um) in one common-centroid row with a dummy at each end, and two integrating capacitors of two 27 um cap_mim_m3_1 units each on the diagonals of a 2 by 2 array, about 3 pF a side, drawn by `layout/mrc_core.tcl` |
 | ota_fd | two-stage Miller OTA with a pfet_01v8_lvt input pair of 300 um2 a device, first-stage loads on a fixed bias and on resistive-sense common-mode feedback, a chopper at the input pair and at the first-stage output, and reset switches |
-| comp | continuous-time comparator with two preamplifiers and a replica output stage, no hysteresis |
+| comp | continuous-time comparator with two pfet_01v8_lvt preamplifiers, the first with a pair of 60 um2 a device on loads low enough to keep it saturated at both thresholds, and a replica output stage, no hysteresis |
 | sw_ref | reference transmission gates with break-before-make set by a poly resistor, and threshold gates that make before they break |
 | ref_div | res_high_po divider of eight equal units, taps at 5/8, 1/2 and 3/8 |
 | ptat | two pnp_05v5 at 1 to 24, amplifier-forced loop, start-up and a cascoded sink for I_P |
