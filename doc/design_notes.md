@@ -383,6 +383,10 @@ The trim search reads the model's frequency from a transient of 2 ns steps at th
 
 The runs were `signoff sim signoff/telrix.toml agree --corner ss_hot,ff_cold --samples 0 -j 2`, `signoff sim signoff/telrix.toml trim --corner ss_hot --samples 2 -j 3`, the same with `--samples 3 --seed 5`, and `signoff sim signoff/telrix.toml trim --corner ff_cold --samples 0 -j 1`. The sweep bench at ss_hot gave step_max 1.625% and step_min 1.558% with no turn in its model.
 
+## Settling and the search's tolerance after the turn
+
+Every window of the agree bench now starts 0.9 us after its step, as the window at the chosen code does, and the search's model runs at reltol 1e-5 with steps of at most 1 ns. The search then read 7.969 MHz at code 50 of seed 5 sample 3, where 0.5 ns steps at reltol 1e-6 read 7.968 MHz, and its transient took 6 s against 2 s (the search deck of that sample run alone). With both changes the agree bench at ss_hot read -0.245%, -0.271% and -0.181% at codes 16, 32 and 48, with its stretches at codes 16, 32 and 48 settled within 0.040%, 0.032% and 0.009%, and the trim bench at ss_hot seed 5 chose codes 54, 52 and 50 with the model at -0.101%, -0.095% and -0.314% from the transistors (`signoff sim signoff/telrix.toml agree --corner ss_hot --samples 0` and `trim --corner ss_hot --samples 3 --seed 5`). The stretch at code 63, then taken from 2.0 us, spread by 0.092% in the agree run and up to 0.087% in the trim run, so the first stretch now starts at 2.2 us and every later step 0.2 us later.
+
 ## Comparator bench on its own trip points
 
 The comp bench ramped OUTP 10 mV past the nominal thresholds and took its offsets from a second comparator with its own mismatch draw, so a sample whose offset exceeded 10 mV gave no delay, and its bisection searched only the 50 mV of the offset rows' bound. It now bisects on operating points of the very instance whose delays it measures, with its minus input tied to each divider tap through 0.1 ohm and a window of 80 mV either side, prints nothing where a trip point falls within the last step of the window, and ramps 20 mV past the sample's own trip points at 2, 0.7 and 3.5 mV/ns. Each delay runs from the crossing of the sample's own trip point to the decision at VDD/2, and vth_high_v and vth_low_v are OUTP at those crossings at 2 mV/ns, so the sweep bench's thresholds now carry the sample's offsets.
