@@ -422,3 +422,15 @@ The comp bench on its own trip points ran at seeds 1 to 30 at the four corners a
 | fs_hot | 3.16 | 3.30 | 0.162 | 2.71 to 2.88, 2.93 to 3.09 |
 
 The difference of the two offsets now spreads by at most 0.162 mV against 8.10 mV before at fs_hot, and the comparator's share of the frequency spread, the difference over the 100 mV between the thresholds, falls from 8.1% to 0.16% there. The offset itself spreads by 2.2 to 3.3 mV against 6.1 to 16.8 mV. It stays above the 3 mV aim at ff_hot_low, ss_rc_low and fs_hot, where a hot fast or low-resistance corner lowers the first stage's gain, and it moves both trip points alike, which the model now carries. The slowest delay is 3.09 ns at fs_hot, within the plan's 4 ns.
+
+## Trim at 8 seeds at fs_hot, ss_hot and ss_cold on the repaired comparator
+
+The trim bench of signoff/corners.toml ran at seeds 1 to 8 at fs_hot, ss_hot and ss_cold on the cells and benches of commit 60bef9d, with the windows of "Settling and the search's tolerance after the turn" (`signoff sim signoff/corners.toml trim --corner fs_hot,ss_hot,ss_cold --samples 8 -j 7`). Every ss_hot and ss_cold sample trimmed and met every check. At fs_hot code 63 ran at 8.576 to 8.819 MHz at every sample, where the former comparator left one sample of another seed at 7.235 MHz, but every sample failed a check of the bench.
+
+| Corner | chosen codes | model (MHz) | transistors (MHz) | model against transistors (%) | delay in place, code 0 (ns) | delay in place, code 63 (ns) |
+|---|---|---|---|---|---|---|
+| ss_hot | 52 to 54 | 7.935 to 8.012 | 7.949 to 8.025 | -0.265 to -0.111 | 6.14 to 7.33 | 6.37 to 6.84 |
+| ss_cold | 27 to 31 | 7.903 to 8.058 | 7.942 to 8.097 | -0.715 to -0.478 | 4.56 to 5.37 | 4.89 to 5.19 |
+| fs_hot, samples 1, 3, 4, 5 and 7 | 55 and 56 | 7.945 to 7.969 | 7.888 to 7.906 | +0.558 to +0.848 | 5.22 to 5.74 | 7.01 to 7.34 |
+
+At those five fs_hot samples the search and the transistors ran to the end, but the comparator's check failed. Its delay in place from the trip point to the reversal of the reference read 1.3 to 1.6 ns shorter than the driven ramps predicted at code 0 and 0.5 to 0.6 ns longer at code 63, 0.91% to 1.12% and -0.87% to -1.02% of the half period against the check's 0.5%, where ss_hot and ss_cold read 0.12% to 0.40% and -0.18% to -0.35%. The in-place delay grows with the ramp's slope at fs_hot while the driven ramps' falls, so the two part by an error that a wrong threshold position of about 1 mV would give, but the cause is not traced. The model's errors of opposite sign at the two codes cancel in part near code 55. At samples 2, 6 and 8 the stretch at code 63, 2.2 to 2.7 us, spread by 0.102% to 0.127% against 0.1%, and the bench stopped before the search. At ss_hot the same stretch spread by 0.062% to 0.088%.
