@@ -75,35 +75,35 @@ Its parameters come from block figures of the very instances, and the same misma
 
 ## Results
 
-Every figure below comes from `signoff run signoff/telrix.toml` in `make test`, run by a clean-clone `.ci/run` at commit 4640b77 with the bench named in each row. Transistor figures simulate the extracted layout of mrc_core and the schematics of the other cells in ngspice, so signoff labels them "met on the schematic". Model figures come from the Verilog-A model fitted in the same ngspice run as the transistors of that corner and seed, at codes 0 and 63 alone. The trim rows give the least and greatest of mismatch seeds 1 to 4 at each corner, and the other rows have mismatch off. Every row is met. The benches load CLKOUT with 50 fF and a clkbuf_4, feed the references through 100 ohm and IBIAS from a 10 uA source with 10 Mohm of output resistance. The start-up rows judge every CLKOUT period and pulse from the first enable and from an enable that follows a 0.5 us disable.
+Every figure below comes from `signoff run signoff/telrix.toml` in `make test`, run by a clean-clone `.ci/run` at commit 452d805 with the bench named in each row. The commits after it change documents and signoff/pending only. Transistor figures simulate the extracted layout of mrc_core and the schematics of the other cells in ngspice, so signoff labels them "met on the schematic". Model figures come from the Verilog-A model fitted in the same ngspice run as the transistors of that corner and seed, at codes 0 and 63 alone. The trim rows give the least and greatest of mismatch seeds 1 to 4 at each corner, the seeds that CI runs, and the other rows have mismatch off. Every row is met at those seeds. The benches load CLKOUT with 50 fF and a clkbuf_4, feed the references through 100 ohm and IBIAS from a 10 uA source with 10 Mohm of output resistance. The start-up rows judge every CLKOUT period and pulse from the first enable and from an enable that follows a 0.5 us disable.
 
 | Figure | tt | ss_hot | ff_cold | ss_cold | Limit | Source | Bench |
 |---|---|---|---|---|---|---|---|
-| Frequency after trim, model (MHz) | 7.963 to 8.003 | 7.945 to 8.026 | 7.945 to 8.032 | 7.918 to 8.037 | 7.76 to 8.24 | model | trim |
-| Frequency after trim, transistors at the chosen code (MHz) | 8.034 to 8.070 | 8.065 to 8.130 | 7.935 to 8.021 | 7.954 to 8.084 | 7.76 to 8.24 | transistors | trim |
-| Chosen code | 31 to 33 | 53 to 55 | 12 to 14 | 28 to 30 | for information | model with RTL | trim |
-| Model against transistors at the chosen code (%) | -0.90 to -0.48 | -1.65 to -0.86 | -0.69 to 0.13 | -0.75 to -0.45 | -2 to 2, and -2 to 1.2 | model and transistors | trim |
-| Duty cycle at the chosen code (%) | 50.00 to 50.07 | 50.07 to 50.12 | 49.94 to 50.06 | 50.02 to 50.12 | 47 to 53 | transistors | trim |
+| Frequency after trim, model (MHz) | 7.963 to 7.991 | 7.935 to 8.012 | 7.978 to 8.046 | 7.903 to 8.058 | 7.76 to 8.24 | model | trim |
+| Frequency after trim, transistors at the chosen code (MHz) | 7.970 to 8.004 | 7.949 to 8.025 | 7.958 to 8.033 | 7.942 to 8.097 | 7.76 to 8.24 | transistors | trim |
+| Chosen code | 31 to 33 | 53 to 54 | 12 to 15 | 28 to 31 | for information | model with RTL | trim |
+| Model against transistors at the chosen code (%) | -0.25 to -0.09 | -0.17 to -0.11 | 0.15 to 0.25 | -0.61 to -0.48 | -2 to 2, and -2 to 1.2 | model and transistors | trim |
+| Duty cycle at the chosen code (%) | 50.02 to 50.09 | 50.10 to 50.13 | 49.96 to 50.08 | 50.03 to 50.13 | 47 to 53 | transistors | trim |
 | Calibration time after reset release (us) | 113.5 | 113.5 | 113.5 | 113.5 | at most 120 | model with RTL | trim |
-| Model against transistors at code 16, a prediction (%) | 0.09 | -0.14 | 0.21 | -0.01 | -2 to 1.2 | model and transistors | agree |
-| Model against transistors at code 32, a prediction (%) | -0.12 | -0.38 | 0.06 | -0.31 | -2 to 2, and -2 to 1.2 | model and transistors | agree |
-| Model against transistors at code 48, a prediction (%) | -0.22 | -0.46 | -0.05 | -0.35 | -2 to 1.2 | model and transistors | agree |
-| Frequency at code 32 (MHz) | 8.111 | 5.865 | 10.864 | 8.449 | 7.5 to 8.5 at tt | transistors | osc |
-| Frequency at code 0 (MHz) | 4.925 | 3.561 | 6.591 | 5.144 | at most 7.5 | transistors | range |
-| Frequency at code 63 (MHz) | 12.734 | 9.239 | 17.061 | 13.143 | at least 8.5 | transistors | range |
-| Largest step between adjacent codes, model (%) | 1.63 | 1.62 | 1.63 | 1.62 | at most 2 | model | sweep |
-| Smallest step between adjacent codes, model (%) | 1.49 | 1.53 | 1.46 | 1.47 | at least 0 | model | sweep |
-| Oscillation after EN (us) | 1.796 | 2.130 | 1.471 | 2.066 | at most 3 | transistors | osc |
-| Oscillation after EN following a 0.5 us disable (us) | 1.744 | 2.098 | 1.504 | 1.953 | at most 3 | transistors | osc |
-| Shortest CLKOUT period after EN, against the settled one (%) | -0.12 | -0.01 | -0.05 | -0.02 | at least -3 | transistors | osc |
-| Narrowest CLKOUT pulse after EN, against the settled period (%) | 49.90 | 49.95 | 49.95 | 49.90 | at least 33.3 | transistors | osc |
+| Model against transistors at code 16, a prediction (%) | 0.05 | -0.23 | 0.28 | -0.38 | -2 to 1.2 | model and transistors | agree |
+| Model against transistors at code 32, a prediction (%) | -0.01 | -0.25 | 0.18 | -0.36 | -2 to 2, and -2 to 1.2 | model and transistors | agree |
+| Model against transistors at code 48, a prediction (%) | -0.01 | -0.13 | 0.01 | -0.08 | -2 to 1.2 | model and transistors | agree |
+| Frequency at code 32 (MHz) | 8.057 | 5.826 | 10.798 | 8.380 | 7.5 to 8.5 at tt | transistors | osc |
+| Frequency at code 0 (MHz) | 4.905 | 3.547 | 6.566 | 5.118 | at most 7.5 | transistors | range |
+| Frequency at code 63 (MHz) | 12.59 | 9.128 | 16.88 | 12.94 | at least 8.5 | transistors | range |
+| Largest step between adjacent codes, model (%) | 1.63 | 1.63 | 1.65 | 1.63 | at most 2 | model | sweep |
+| Smallest step between adjacent codes, model (%) | 1.51 | 1.56 | 1.49 | 1.49 | at least 0 | model | sweep |
+| Oscillation after EN (us) | 1.807 | 2.140 | 1.480 | 1.975 | at most 3 | transistors | osc |
+| Oscillation after EN following a 0.5 us disable (us) | 1.762 | 2.117 | 1.520 | 1.992 | at most 3 | transistors | osc |
+| Shortest CLKOUT period after EN, against the settled one (%) | -0.11 | -0.01 | -0.05 | -0.02 | at least -3 | transistors | osc |
+| Narrowest CLKOUT pulse after EN, against the settled period (%) | 49.90 | 49.95 | 49.93 | 49.90 | at least 33.3 | transistors | osc |
 | PTAT current settled after EN (us) | 0.711 | 0.815 | 0.657 | 0.894 | at most 3 | transistors | osc |
-| Supply current (mA) | 0.703 |  |  |  | at most 1.6 at tt | transistors | osc |
-| OTA differential loop phase margin (deg) | 72.2 | 70.2 | 72.4 | 79.2 | at least 45 | transistors | stb |
-| OTA common-mode loop phase margin (deg) | 62.8 | 66.2 | 59.1 | 67.0 | at least 45 | transistors | stb |
+| Supply current (mA) | 0.745 |  |  |  | at most 1.6 at tt | transistors | osc |
+| OTA differential loop phase margin (deg) | 71.3 | 69.3 | 71.6 | 78.3 | at least 45 | transistors | stb |
+| OTA common-mode loop phase margin (deg) | 62.3 | 65.5 | 58.6 | 66.6 | at least 45 | transistors | stb |
 | Regulator loop phase margin (deg) | 59.0 | 73.2 | 57.1 | 62.7 | at least 45 | transistors | stb |
 | PTAT amplifier loop phase margin (deg) | 68.0 | 68.0 | 69.5 | 62.9 | at least 45 | transistors | stb |
-| Frequency change from 1.62 V to 1.98 V at code 32 (%) | 1.86 |  |  |  | -2 to 2, stretch | transistors | supply |
+| Frequency change from 1.62 V to 1.98 V at code 32 (%) | 1.89 |  |  |  | -2 to 2, stretch | transistors | supply |
 
 The model rows at codes 16, 32 and 48 and at every chosen code are predictions, since the fit used codes 0 and 63 alone. The rows with a limit of -2 to 1.2% belong to the project's own configuration and hold the model within the trim's budget: the search leaves the model between 8/(1 + step) and 8 x 129/128 MHz, so the transistors hold the specification's 3% only while the model reads at most about 1.5% above them. The trim logic and its flow give one figure each in the same run.
 
@@ -112,10 +112,10 @@ The model rows at codes 16, 32 and 48 and at every chosen code are predictions, 
 | Failed checks of the Verilator bench around the frequency law | 0 | 0 | RTL in Verilator | sar_tb |
 | Outputs unknown after reset | 0 | 0 | RTL in Icarus Verilog | sar_tb |
 | Routing and DRC violations | 0 | 0 | OpenROAD flow on sky130hd | flow |
-| Worst setup slack at the slow and fast corners with a 5% derate (ns) | 34.216 | at least 0 | OpenROAD flow on sky130hd | flow |
+| Worst setup slack at the slow and fast corners with a 5% derate (ns) | 34.22 | at least 0 | OpenROAD flow on sky130hd | flow |
 | Worst hold slack at the slow and fast corners with a 5% derate (ns) | 0.121 | at least 0 | OpenROAD flow on sky130hd | flow |
 
-No period jitter is claimed, since the devices are silent in transient simulation. The corners, crossings and mismatch seeds of `make corners` are in doc/corners.md, which was not rerun on the present cells and still shows the former ones; `signoff/pending` says so. The block figures of the present OTA and PTAT core under mismatch are in doc/design_notes.md: the chopped OTA offset spreads by 1.03 mV (one sigma, 30 seeds) against 3.00 mV before, and I_P by 0.9% to 1.4% against 4.9% to 7.5% before. The datasheet, doc/datasheet.md, is filled by `make datasheet` from this run and from doc/corners.md.
+No period jitter is claimed, since the devices are silent in transient simulation. The corners, crossings and mismatch seeds of `make corners` are in doc/corners.md, which was not rerun on the present cells and still shows the former ones, as `signoff/pending` says. The comparator bench at 30 seeds at every corner and crossing and the trim bench at 8 seeds at fs_hot, ss_hot and ss_cold did run alone on the present cells. The difference of the comparator's offsets at its two thresholds spreads by at most 0.162 mV (fs_hot) and its offset by 2.2 to 3.3 mV, one sigma. Every ss_hot and ss_cold sample trimmed, while every fs_hot sample failed a check of the trim bench, which `signoff/pending` lists with its figures (doc/design_notes.md). The block figures of the present OTA and PTAT core under mismatch are in doc/design_notes.md: the chopped OTA offset spreads by 1.03 mV (one sigma, 30 seeds) against 3.00 mV before, and I_P by 0.9% to 1.4% against 4.9% to 7.5% before. The datasheet, doc/datasheet.md, is filled by `make datasheet` from this run and from doc/corners.md.
 
 The drawn core passes DRC in KLayout and Magic, LVS and extraction, and holds each side's integrating capacitance (3.08 pF at tt) within 0.05% of the other at every corner (`signoff run signoff/mrc_core.toml`, SIGNOFF PASS). Magic's extraction counts the metal overlap inside each MIM unit, so each side reads about 4.5% above the schematic.
 
@@ -146,21 +146,21 @@ Every whole-oscillator bench takes `.options reltol=1e-4 trtol=1` from benches/f
 
 ## Run time
 
-The clean-clone `.ci/run` at commit 4640b77, with an empty HOME on 8 cores and the machine otherwise idle, passed in 23 minutes 27 seconds and used 142.0 CPU minutes (user and system time from /usr/bin/time). The table gives each bench's transient, its runs, their CPU time summed and its slowest run, each measured from its run folder in that CI run with 8 runs side by side, and its time-out. A run takes one thread, so its wall time is its CPU time.
+The clean-clone `.ci/run` at commit 452d805, with an empty HOME on 8 cores and the machine otherwise idle, passed in 23 minutes 47 seconds and used 145.2 CPU minutes (8,620.7 s user and 89.7 s system from /usr/bin/time). The table gives each bench's transient, its runs, the wall time of its runs summed and its slowest run, each taken from the times of the files in its run folders in that CI run with 8 runs side by side, and its time-out. A run takes one thread, but the benches shared the 8 cores with more runs than cores at times, so the summed wall time exceeds the CPU time (the sum over all benches is 171 minutes against 145.2 CPU minutes).
 
-| Bench | Transient | Runs | CPU (min) | Slowest run (s) | Points of the slowest run | Time-out (min) |
+| Bench | Transient | Runs | Wall time summed (min) | Slowest run (s) | Points of the slowest run | Time-out (min) |
 |---|---|---|---|---|---|---|
-| osc | 8.7 us, two enables, code 32 | 4 | 19.2 | 400 (ff_cold) | 37,333 | 30 |
-| range | 5.8 us at code 0 and 4.2 us at code 63 | 4 | 21.3 | 428 (ff_cold) | 16,163 and 27,646 | 30 |
-| agree | 8.2 us, codes 63, 0, 16, 32 and 48 after one start, and dc sweeps | 4 | 21.8 | 397 (ff_cold) | 39,023 | 40 |
-| trim | 4.2 us at codes 63 and 0, the model search, and 1.3 us at the chosen code | 16 | 56.1 | 307 (ff_cold sample 4) | 86,199 and 24,227 as ngspice counts them before and after the pause | 40 |
-| sweep | none, dc sweeps and block benches | 4 | 8.4 | 175 (ff_cold) | | 25 |
-| supply | 4 us at 1.62 V and 4 us at 1.98 V | 1 | 3.2 | 192 (tt) | 12,181 and 12,352 | 15 |
-| stb | none | 4 | 0.8 | 16 (ff_cold) | | 30 |
-| sar_tb, flow | none | 2 | 1.9 | 93 (flow) | | 30 and 10 |
-| faults (dac_tap_slip on sweep, miller_wrong_node on stb, trim_window_long on sar_tb) | as their benches | 9 | 8.8 | 172 (sweep at ff_cold) | | as their benches |
+| osc | 8.7 us, two enables, code 32 | 4 | 17.5 | 361 (ff_cold) | 37,329 | 30 |
+| range | 5.8 us at code 0 and 4.2 us at code 63 | 4 | 16.2 | 331 (ff_cold) | 16,284 and 27,407 | 30 |
+| agree | the comparator's sweeps and driven ramps, then 9.7 us, codes 63, 0, 16, 32 and 48 after one start, and dc sweeps | 4 | 23.2 | 444 (ff_cold) | 1,475 and 2,168 in the comparator's runs, 45,525 in the transient | 40 |
+| trim | the comparator's sweeps and driven ramps, 5.1 us at codes 63 and 0, the model search, and 1.5 us at the chosen code | 16 | 102.1 | 549 (ff_cold sample 4) | 1,465 and 2,162 in the comparator's runs, 29,314 in the transient before the pause | 40 |
+| sweep | none, dc sweeps and block benches | 4 | 6.6 | 130 (ff_cold) | | 25 |
+| supply | 4 us at 1.62 V and 4 us at 1.98 V | 1 | 2.8 | 165 (tt) | 12,115 and 12,443 | 15 |
+| stb | none | 4 | 0.6 | 13 (ss_cold) | | 30 |
+| sar_tb, flow | none | 2 | 1.9 | 87 (flow) | | 30 and 10 |
+| faults (dac_tap_slip on sweep, miller_wrong_node on stb, trim_window_long on sar_tb) | as their benches | 9 | 4.0 | 200 (dac_tap_slip) | | as their benches |
 
-Every time-out is more than four times the slowest run of its bench in that run. After that CI run the trim and agree benches gained the comparator's slow sweeps and driven ramps on its own instance before their transient, and longer stretches after each step (code 0 until 4.9 us, the chosen code until 6.4 us and the agree bench until 8.9 us), and CI has not been run on them. One trim run at ff_cold with mismatch off (`signoff sim signoff/telrix.toml trim --corner ff_cold --samples 0 -j 1`, on a machine shared with other work) took 344.8 CPU seconds before the change, with 20,310 and 24,918 time points written before and after the pause, and 338.1 CPU seconds with the code-0 window 0.2 us shorter than now, with 21,911 and 26,980 time points and 1,504 and 2,166 more in the sweeps and the driven ramps. With the integrator's turn in the model and the present code-0 window the same command took 314.2 CPU seconds, while the agree bench ran beside it. The previous release's clean-clone CI took 146 to 165 CPU minutes on such a machine, when the sweep and its fault ran a whole-oscillator transient each.
+Every time-out is more than four times the slowest run of its bench in that run. The trim bench costs most of the added time against the previous release's CI (142.0 CPU minutes), through its longer stretches, which let every period settle within 0.1%, and the comparator's runs on its own instance. CI is within 5 CPU minutes of the 150 that it aims at.
 
 ## Documents
 

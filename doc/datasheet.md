@@ -2,13 +2,13 @@
 
 Telrix is a relaxation oscillator for SKY130 that provides the fast system clock of automotive and industrial microcontrollers. At power-up a successive-approximation search sets its 6-bit code against a 1 MHz reference clock, and the oscillator then runs free on 1.62 to 1.98 V from -40 to 125 C.
 
-The specification's limit on the frequency after trim is 7.76 to 8.24 MHz at every corner and mismatch seed. In the run that this datasheet reports, that row is met on the schematic, with 7.918 to 8.037 MHz from the model after trim. The transistors at the chosen code give 7.935 to 8.130 MHz, and their row is met on the schematic. The open items at the end of this datasheet are those of signoff/pending, each with its cause.
+The specification's limit on the frequency after trim is 7.76 to 8.24 MHz at every corner and mismatch seed. In the run that this datasheet reports, that row is met on the schematic, with 7.903 to 8.058 MHz from the model after trim. The transistors at the chosen code give 7.942 to 8.097 MHz, and their row is met on the schematic. The open items at the end of this datasheet are those of signoff/pending, each with its cause.
 
 A fully differential MRC-C integrator ramps between two thresholds taken from the reference pins. A continuous-time comparator watches the positive integrator output, and at each crossing it reverses, through transmission gates, the reference applied to the MOS resistive circuit and selects the other threshold. The MOS resistive circuit is a Czarnul quad of four nfet_01v8_lvt devices whose conductance is linear in VC1 - VC2. A 6-bit res_high_po string DAC with geometric taps sets VC2, so each code step raises the frequency by a near-constant ratio. A PTAT current down the string makes VC1 - VC2 follow absolute temperature, which offsets much of the fall of the quad's mobility with temperature, and a regulator holds the top of the string at 1.525 V whatever the supply. A chopper inside the OTA turns the OTA's offset into a frequency shift, which the trim removes, instead of a duty-cycle error.
 
 When EN is low the bias is removed, the integrating capacitors are shorted and CLKOUT is held low. After EN rises, CLKOUT stays low while the references settle and then starts with a whole pulse at the settled rate.
 
-Every figure here comes from `signoff run signoff/telrix.toml` at commit 4640b77 plus uncommitted changes, whose verdict was SIGNOFF PASS, and from doc/corners.md, which `make corners` writes. `make datasheet` fills this document from doc/datasheet.in.md.
+Every figure here comes from `signoff run signoff/telrix.toml` at commit 452d805, whose verdict was SIGNOFF PASS, and from doc/corners.md, which `make corners` writes. `make datasheet` fills this document from doc/datasheet.in.md.
 
 ## Block diagram
 
@@ -109,30 +109,30 @@ The Source column says what was simulated.
 
 | Parameter | Min | Typ | Max | Unit | Limit | Status | Source | Figure |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| Whole oscillator at the set code 32, typical corner | 8.111 | 8.111 | 8.111 | MHz | 7.5 to 8.5 | met on the schematic | schematic, extracted mrc_core | `osc.freq_mhz` |
-| Whole oscillator at the code the trim chose, every corner and seed | 7.935 | 8.046 | 8.130 | MHz | 7.76 to 8.24 | met on the schematic | schematic, extracted mrc_core | `trim.freq_tran_mhz` |
-| Frequency after trim, every corner and mismatch seed | 7.918 | 7.988 | 8.037 | MHz | 7.76 to 8.24 | met on the schematic | model | `trim.freq_model_mhz` |
-| Frequency at code 0, every corner | 3.561 | 4.925 | 6.591 | MHz | at most 7.5 | met on the schematic | schematic, extracted mrc_core | `range.f_code0_mhz` |
-| Frequency at code 63, every corner | 9.239 | 12.73 | 17.06 | MHz | at least 8.5 | met on the schematic | schematic, extracted mrc_core | `range.f_code63_mhz` |
-| Largest frequency step between adjacent codes, all 64 codes | 1.619 | 1.626 | 1.632 | % | at most 2 | met on the schematic | model | `sweep.step_max_pct` |
-| Smallest frequency step between adjacent codes, all 64 codes | 1.465 | 1.494 | 1.535 | % | at least 0 | met on the schematic | model | `sweep.step_min_pct` |
-| Duty cycle at the chosen code, every corner and mismatch seed | 49.94 | 50.04 | 50.13 | % | 47 to 53 | met on the schematic | schematic, extracted mrc_core | `trim.duty_pct` |
-| Supply current at 1.8 V, 27 C, near 8 MHz | 0.7030 | 0.7030 | 0.7030 | mA | at most 1.6 | met on the schematic | schematic, extracted mrc_core | `osc.idd_ma` |
-| Frequency change at a fixed code from 1.62 V to 1.98 V | 1.856 | 1.856 | 1.856 | % | -2 to 2 | met on the schematic (stretch) | schematic, extracted mrc_core | `supply.dfreq_pct` |
-| Oscillation within this time of enable, every corner | 1.471 | 1.796 | 2.130 | us | at most 3 | met on the schematic | schematic, extracted mrc_core | `osc.t_start_us` |
-| Oscillation within this time of an enable that follows a 0.5 us disable | 1.504 | 1.744 | 2.098 | us | at most 3 | met on the schematic | schematic, extracted mrc_core | `osc.t_restart_us` |
-| Shortest CLKOUT period after either enable, against the settled period | -0.1180 | -0.1180 | -0.01000 | % | at least -3 | met on the schematic | schematic, extracted mrc_core | `osc.period_min_pct` |
+| Whole oscillator at the set code 32, typical corner | 8.057 | 8.057 | 8.057 | MHz | 7.5 to 8.5 | met on the schematic | schematic, extracted mrc_core | `osc.freq_mhz` |
+| Whole oscillator at the code the trim chose, every corner and seed | 7.942 | 7.984 | 8.097 | MHz | 7.76 to 8.24 | met on the schematic | schematic, extracted mrc_core | `trim.freq_tran_mhz` |
+| Frequency after trim, every corner and mismatch seed | 7.903 | 7.971 | 8.058 | MHz | 7.76 to 8.24 | met on the schematic | model | `trim.freq_model_mhz` |
+| Frequency at code 0, every corner | 3.547 | 4.905 | 6.566 | MHz | at most 7.5 | met on the schematic | schematic, extracted mrc_core | `range.f_code0_mhz` |
+| Frequency at code 63, every corner | 9.128 | 12.59 | 16.88 | MHz | at least 8.5 | met on the schematic | schematic, extracted mrc_core | `range.f_code63_mhz` |
+| Largest frequency step between adjacent codes, all 64 codes | 1.625 | 1.630 | 1.646 | % | at most 2 | met on the schematic | model | `sweep.step_max_pct` |
+| Smallest frequency step between adjacent codes, all 64 codes | 1.488 | 1.512 | 1.558 | % | at least 0 | met on the schematic | model | `sweep.step_min_pct` |
+| Duty cycle at the chosen code, every corner and mismatch seed | 49.96 | 50.05 | 50.13 | % | 47 to 53 | met on the schematic | schematic, extracted mrc_core | `trim.duty_pct` |
+| Supply current at 1.8 V, 27 C, near 8 MHz | 0.7445 | 0.7445 | 0.7445 | mA | at most 1.6 | met on the schematic | schematic, extracted mrc_core | `osc.idd_ma` |
+| Frequency change at a fixed code from 1.62 V to 1.98 V | 1.893 | 1.893 | 1.893 | % | -2 to 2 | met on the schematic (stretch) | schematic, extracted mrc_core | `supply.dfreq_pct` |
+| Oscillation within this time of enable, every corner | 1.480 | 1.807 | 2.140 | us | at most 3 | met on the schematic | schematic, extracted mrc_core | `osc.t_start_us` |
+| Oscillation within this time of an enable that follows a 0.5 us disable | 1.520 | 1.762 | 2.117 | us | at most 3 | met on the schematic | schematic, extracted mrc_core | `osc.t_restart_us` |
+| Shortest CLKOUT period after either enable, against the settled period | -0.1110 | -0.1110 | -0.01100 | % | at least -3 | met on the schematic | schematic, extracted mrc_core | `osc.period_min_pct` |
 | Narrowest CLKOUT pulse after either enable, against the settled period | 49.90 | 49.90 | 49.95 | % | at least 33.3 | met on the schematic | schematic, extracted mrc_core | `osc.pulse_min_pct` |
 | PTAT reference current settled after enable, every corner | 0.6572 | 0.7105 | 0.8944 | us | at most 3 | met on the schematic | schematic, extracted mrc_core | `osc.t_bias_us` |
 | Calibration complete after reset release, every corner and seed | 113.5 | 113.5 | 113.5 | us | at most 120 | met on the schematic | model | `trim.t_cal_us` |
-| Model frequency error against transistors at code 16, a prediction | -0.1403 | 0.09089 | 0.2122 | % | -2 to 1.2 | met on the schematic | model against schematic, extracted mrc_core | `agree.err_code16_pct` |
-| Model frequency error against transistors at code 32, every corner | -0.3780 | -0.1215 | 0.05701 | % | -2 to 2 | met on the schematic | model against schematic, extracted mrc_core | `agree.err_mid_pct` |
-| Model frequency error against transistors at code 48, a prediction | -0.4628 | -0.2226 | -0.04705 | % | -2 to 1.2 | met on the schematic | model against schematic, extracted mrc_core | `agree.err_code48_pct` |
-| Model frequency error against transistors at code 32 within the trim's budget, a prediction | -0.3780 | -0.1215 | 0.05701 | % | -2 to 1.2 | met on the schematic | model against schematic, extracted mrc_core | `agree.err_mid_pct` |
-| Model frequency error against transistors at the chosen code, every corner and seed | -1.650 | -0.7233 | 0.1348 | % | -2 to 2 | met on the schematic | model against schematic, extracted mrc_core | `trim.err_chosen_pct` |
-| Model frequency error against transistors at the chosen code within the trim's budget, every corner and seed | -1.650 | -0.7233 | 0.1348 | % | -2 to 1.2 | met on the schematic | model against schematic, extracted mrc_core | `trim.err_chosen_pct` |
-| Integrator OTA differential loop phase margin, every corner | 70.16 | 72.18 | 79.16 | deg | at least 45 | met on the schematic | schematic, extracted mrc_core | `stb.pm_dm_deg` |
-| Integrator OTA common-mode feedback loop phase margin, every corner | 59.06 | 62.83 | 67.01 | deg | at least 45 | met on the schematic | schematic, extracted mrc_core | `stb.pm_cm_deg` |
+| Model frequency error against transistors at code 16, a prediction | -0.3812 | 0.04934 | 0.2829 | % | -2 to 1.2 | met on the schematic | model against schematic, extracted mrc_core | `agree.err_code16_pct` |
+| Model frequency error against transistors at code 32, every corner | -0.3611 | -0.01345 | 0.1786 | % | -2 to 2 | met on the schematic | model against schematic, extracted mrc_core | `agree.err_mid_pct` |
+| Model frequency error against transistors at code 48, a prediction | -0.1346 | -0.01355 | 0.01408 | % | -2 to 1.2 | met on the schematic | model against schematic, extracted mrc_core | `agree.err_code48_pct` |
+| Model frequency error against transistors at code 32 within the trim's budget, a prediction | -0.3611 | -0.01345 | 0.1786 | % | -2 to 1.2 | met on the schematic | model against schematic, extracted mrc_core | `agree.err_mid_pct` |
+| Model frequency error against transistors at the chosen code, every corner and seed | -0.6104 | -0.1593 | 0.2503 | % | -2 to 2 | met on the schematic | model against schematic, extracted mrc_core | `trim.err_chosen_pct` |
+| Model frequency error against transistors at the chosen code within the trim's budget, every corner and seed | -0.6104 | -0.1593 | 0.2503 | % | -2 to 1.2 | met on the schematic | model against schematic, extracted mrc_core | `trim.err_chosen_pct` |
+| Integrator OTA differential loop phase margin, every corner | 69.27 | 71.29 | 78.26 | deg | at least 45 | met on the schematic | schematic, extracted mrc_core | `stb.pm_dm_deg` |
+| Integrator OTA common-mode feedback loop phase margin, every corner | 58.60 | 62.27 | 66.62 | deg | at least 45 | met on the schematic | schematic, extracted mrc_core | `stb.pm_cm_deg` |
 | DAC string regulator loop phase margin, every corner | 57.08 | 58.98 | 73.17 | deg | at least 45 | met on the schematic | schematic, extracted mrc_core | `stb.pm_ldo_deg` |
 | PTAT reference amplifier loop phase margin, every corner | 62.89 | 68.00 | 69.51 | deg | at least 45 | met on the schematic | schematic, extracted mrc_core | `stb.pm_ptat_deg` |
 | Self-checking bench of the trim search around the oscillator model, failed checks | 0 | 0 | 0 |  | at most 0 | met | logic simulation | `sar_tb.failures` |
@@ -149,23 +149,23 @@ The frequency rises by a near-constant ratio with each code step. In the plot th
 
 | Corner | Model, code 0 (MHz) | Transistors, code 0 (MHz) | Model, code 32 (MHz) | Transistors, code 32 (MHz) | Model, code 63 (MHz) | Transistors, code 63 (MHz) | Largest step (%) | Smallest step (%) |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt | 5.190 | 4.925 | 8.627 | 8.111 | 13.84 | 12.73 | 1.626 | 1.494 |
-| ss_hot | 3.757 | 3.561 | 6.258 | 5.865 | 10.14 | 9.239 | 1.619 | 1.535 |
-| ff_cold | 6.918 | 6.591 | 11.49 | 10.86 | 18.33 | 17.06 | 1.632 | 1.465 |
-| ss_cold | 5.552 | 5.144 | 9.217 | 8.449 | 14.73 | 13.14 | 1.623 | 1.467 |
+| tt | 5.110 | 4.905 | 8.520 | 8.057 | 13.73 | 12.59 | 1.630 | 1.512 |
+| ss_hot | 3.667 | 3.547 | 6.123 | 5.826 | 9.964 | 9.128 | 1.625 | 1.558 |
+| ff_cold | 6.851 | 6.566 | 11.42 | 10.80 | 18.31 | 16.88 | 1.646 | 1.488 |
+| ss_cold | 5.467 | 5.118 | 9.095 | 8.380 | 14.59 | 12.94 | 1.631 | 1.488 |
 
 The model is fitted only at codes 0 and 63 and from block figures, so its frequencies at codes 16, 32 and 48 are predictions. The table gives the model's error against the transistors there (bench `agree`, model against schematic, extracted mrc_core). The specification's limit on the error at code 32 is -2 to 2 %, and that row is met on the schematic. The project's limit on the errors at codes 16, 32 and 48 is -2 to 1.2 %, and these rows are met on the schematic, met on the schematic and met on the schematic.
 
 | Corner | Model error, code 16 (%) | Model error, code 32 (%) | Model error, code 48 (%) |
 | --- | --- | --- | --- |
-| tt | 0.09089 | -0.1215 | -0.2226 |
-| ss_hot | -0.1403 | -0.3780 | -0.4628 |
-| ff_cold | 0.2122 | 0.05701 | -0.04705 |
-| ss_cold | -0.008804 | -0.3089 | -0.3545 |
+| tt | 0.04934 | -0.01345 | -0.01355 |
+| ss_hot | -0.2307 | -0.2509 | -0.1346 |
+| ff_cold | 0.2829 | 0.1786 | 0.01408 |
+| ss_cold | -0.3812 | -0.3611 | -0.07649 |
 
 ## Start-up
 
-The plot shows EN, CLKOUT and the voltage across the PTAT resistor R_P at tt from build/signoff/telrix/spec/osc/tt/osc.txt (bench `osc`, schematic, extracted mrc_core). CLKOUT stays low while the bias, the regulator and the string settle. Its first rise at the settled rate comes 1.796 us after EN, against a limit of at most 3 us. The start-up rows of the characteristics table give every corner, and an enable that follows a 0.5 us disable.
+The plot shows EN, CLKOUT and the voltage across the PTAT resistor R_P at tt from build/signoff/telrix/spec/osc/tt/osc.txt (bench `osc`, schematic, extracted mrc_core). CLKOUT stays low while the bias, the regulator and the string settle. Its first rise at the settled rate comes 1.807 us after EN, against a limit of at most 3 us. The start-up rows of the characteristics table give every corner, and an enable that follows a 0.5 us disable.
 
 ![Start-up of CLKOUT from EN](datasheet_startup.png)
 
@@ -183,28 +183,28 @@ The search starts once rst_n and EN are both high, and their release passes a sy
 
 The model with the RTL takes 113.5 to 113.5 us from reset release to done, against a limit of at most 120 us, and that row is met on the schematic.
 
-Where the trim range reaches 8 MHz, the search keeps a code whose count is at most 128, which places the model between 8 MHz divided by one step ratio and 8 x 129/128 MHz. A sample that runs faster than that at code 0 stays at code 0. The plot shows the frequency after trim at every corner and mismatch sample, from the model and from the transistors (schematic, extracted mrc_core) at the code that the search chose, against the limits of row freq_trimmed. Every figure comes from bench `trim`, whose run for sample K at corner CORNER is build/signoff/telrix/spec/trim/CORNER_sample_K. The model's error against the transistors at the chosen code lies within -1.650 to 0.1348 %. Against the specification's -2 to 2 % that row is met on the schematic, and against the project's -2 to 1.2 % it is met on the schematic.
+Where the trim range reaches 8 MHz, the search keeps a code whose count is at most 128, which places the model between 8 MHz divided by one step ratio and 8 x 129/128 MHz. A sample that runs faster than that at code 0 stays at code 0. The plot shows the frequency after trim at every corner and mismatch sample, from the model and from the transistors (schematic, extracted mrc_core) at the code that the search chose, against the limits of row freq_trimmed. Every figure comes from bench `trim`, whose run for sample K at corner CORNER is build/signoff/telrix/spec/trim/CORNER_sample_K. The model's error against the transistors at the chosen code lies within -0.6104 to 0.2503 %. Against the specification's -2 to 2 % that row is met on the schematic, and against the project's -2 to 1.2 % it is met on the schematic.
 
 ![Frequency after trim](datasheet_trim.png)
 
 | Corner | Sample | Model (MHz) | Transistors (MHz) | Model error (%) | Duty cycle (%) | Calibration time (us) |
 | --- | --- | --- | --- | --- | --- | --- |
-| tt | 1 | 7.963 | 8.034 | -0.8847 | 50.04 | 113.5 |
-| tt | 2 | 7.990 | 8.040 | -0.6266 | 50.00 | 113.5 |
-| tt | 3 | 8.003 | 8.041 | -0.4835 | 50.07 | 113.5 |
-| tt | 4 | 7.997 | 8.070 | -0.8982 | 50.05 | 113.5 |
-| ss_hot | 1 | 7.996 | 8.130 | -1.650 | 50.10 | 113.5 |
-| ss_hot | 2 | 7.945 | 8.075 | -1.611 | 50.08 | 113.5 |
-| ss_hot | 3 | 7.996 | 8.065 | -0.8587 | 50.13 | 113.5 |
-| ss_hot | 4 | 8.026 | 8.106 | -0.9943 | 50.12 | 113.5 |
-| ff_cold | 1 | 7.945 | 7.935 | 0.1261 | 50.02 | 113.5 |
-| ff_cold | 2 | 7.953 | 8.008 | -0.6936 | 49.94 | 113.5 |
-| ff_cold | 3 | 7.999 | 8.012 | -0.1681 | 50.06 | 113.5 |
-| ff_cold | 4 | 8.032 | 8.021 | 0.1348 | 50.02 | 113.5 |
-| ss_cold | 1 | 7.918 | 7.954 | -0.4513 | 50.08 | 113.5 |
-| ss_cold | 2 | 7.961 | 8.021 | -0.7512 | 50.02 | 113.5 |
-| ss_cold | 3 | 7.999 | 8.049 | -0.6273 | 50.12 | 113.5 |
-| ss_cold | 4 | 8.037 | 8.084 | -0.5825 | 50.09 | 113.5 |
+| tt | 1 | 7.963 | 7.983 | -0.2535 | 50.05 | 113.5 |
+| tt | 2 | 7.963 | 7.970 | -0.08573 | 50.02 | 113.5 |
+| tt | 3 | 7.968 | 7.979 | -0.1420 | 50.09 | 113.5 |
+| tt | 4 | 7.991 | 8.004 | -0.1558 | 50.06 | 113.5 |
+| ss_hot | 1 | 7.935 | 7.949 | -0.1686 | 50.10 | 113.5 |
+| ss_hot | 2 | 7.987 | 7.999 | -0.1466 | 50.10 | 113.5 |
+| ss_hot | 3 | 7.989 | 7.997 | -0.1114 | 50.13 | 113.5 |
+| ss_hot | 4 | 8.012 | 8.025 | -0.1691 | 50.12 | 113.5 |
+| ff_cold | 1 | 8.046 | 8.033 | 0.1645 | 50.03 | 113.5 |
+| ff_cold | 2 | 7.978 | 7.958 | 0.2503 | 49.96 | 113.5 |
+| ff_cold | 3 | 7.985 | 7.968 | 0.2094 | 50.08 | 113.5 |
+| ff_cold | 4 | 7.987 | 7.975 | 0.1497 | 50.03 | 113.5 |
+| ss_cold | 1 | 7.971 | 8.020 | -0.6104 | 50.08 | 113.5 |
+| ss_cold | 2 | 7.903 | 7.942 | -0.4970 | 50.03 | 113.5 |
+| ss_cold | 3 | 8.058 | 8.097 | -0.4776 | 50.13 | 113.5 |
+| ss_cold | 4 | 7.967 | 8.011 | -0.5455 | 50.09 | 113.5 |
 
 The model error and the calibration time come from the model, the duty cycle from the transistors at the chosen code.
 
@@ -212,13 +212,13 @@ The model error and the calibration time come from the model, the duty cycle fro
 
 | Parameter | tt | ss_hot | ff_cold | ss_cold | Unit | Source |
 | --- | --- | --- | --- | --- | --- | --- |
-| Oscillation within this time of enable, every corner | 1.796 | 2.130 | 1.471 | 2.066 | us | schematic, extracted mrc_core |
-| Oscillation within this time of an enable that follows a 0.5 us disable | 1.744 | 2.098 | 1.504 | 1.953 | us | schematic, extracted mrc_core |
-| Shortest CLKOUT period after either enable, against the settled period | -0.1180 | -0.01000 | -0.05400 | -0.02400 | % | schematic, extracted mrc_core |
-| Narrowest CLKOUT pulse after either enable, against the settled period | 49.90 | 49.95 | 49.95 | 49.90 | % | schematic, extracted mrc_core |
+| Oscillation within this time of enable, every corner | 1.807 | 2.140 | 1.480 | 1.975 | us | schematic, extracted mrc_core |
+| Oscillation within this time of an enable that follows a 0.5 us disable | 1.762 | 2.117 | 1.520 | 1.992 | us | schematic, extracted mrc_core |
+| Shortest CLKOUT period after either enable, against the settled period | -0.1110 | -0.01100 | -0.04600 | -0.02300 | % | schematic, extracted mrc_core |
+| Narrowest CLKOUT pulse after either enable, against the settled period | 49.90 | 49.95 | 49.93 | 49.90 | % | schematic, extracted mrc_core |
 | PTAT reference current settled after enable, every corner | 0.7105 | 0.8148 | 0.6572 | 0.8944 | us | schematic, extracted mrc_core |
-| Integrator OTA differential loop phase margin, every corner | 72.18 | 70.16 | 72.44 | 79.16 | deg | schematic, extracted mrc_core |
-| Integrator OTA common-mode feedback loop phase margin, every corner | 62.83 | 66.22 | 59.06 | 67.01 | deg | schematic, extracted mrc_core |
+| Integrator OTA differential loop phase margin, every corner | 71.29 | 69.27 | 71.56 | 78.26 | deg | schematic, extracted mrc_core |
+| Integrator OTA common-mode feedback loop phase margin, every corner | 62.27 | 65.46 | 58.60 | 66.62 | deg | schematic, extracted mrc_core |
 | DAC string regulator loop phase margin, every corner | 58.98 | 73.17 | 57.08 | 62.71 | deg | schematic, extracted mrc_core |
 | PTAT reference amplifier loop phase margin, every corner | 68.00 | 67.98 | 69.51 | 62.89 | deg | schematic, extracted mrc_core |
 
@@ -278,7 +278,7 @@ These are the rows judged in the mismatch runs at ss_hot and ff_cold.
 
 No period jitter or phase noise is stated. The devices are silent in ngspice's transient analysis, and ngspice has no periodic noise analysis, so no run here measures either.
 
-The code is set once, at power-up. No background recalibration follows temperature or supply after the search ends, so the frequency after trim holds only near the conditions of the trim. At code 32 the transistors run at 8.449 MHz at ss_cold and at 5.865 MHz at ss_hot, two corners that differ in temperature alone.
+The code is set once, at power-up. No background recalibration follows temperature or supply after the search ends, so the frequency after trim holds only near the conditions of the trim. At code 32 the transistors run at 8.380 MHz at ss_cold and at 5.826 MHz at ss_hot, two corners that differ in temperature alone.
 
 ## Open items
 
@@ -287,5 +287,5 @@ These items stand in signoff/pending, as it states them.
 | Item | Reason |
 | --- | --- |
 | `ota_offset_sigma` | unmet: the chopped offset of ota_fd spreads by 1.03 mV (one sigma, seeds 1 to 30, ota_fd bench at tt, ss_hot, ff_cold and fs_hot) against the 0.6 mV that keeps its share of the frequency spread at code 0 near 2.5% at ff_cold. A pair of 800 um2 a device reached 0.66 mV but left code 63 at fs_hot at 8.363 MHz, and a loop fast enough to restore it cost phase margin at ss_rc_low and ff_hot_low. Sixteen recorded attempts (doc/design_notes.md, "OTA offset against the loop's bandwidth"); attempt 16 is built |
-| `mismatch_sets_not_run` | not run: the make corners sets of this release (block benches at 30 seeds, the whole oscillator at 16 seeds at tt and 8 at ss_hot, ff_cold, ss_hot_high and fs_hot, and the trim bench at 8 seeds at ff_cold and fs_hot, which ran once outside make corners, see trim_eight_seeds) and the mismatch budget table that tcl/corners_report.tcl builds from them were not run on the present cells, so doc/corners.md still shows the sets of the former cells and the targets of the budget (sigma of at most 3% at code 0 and 2% at code 63, and the 4-sigma trim rule) are not judged. The block figures of the ota_fd, ptat and dac6 benches at 30 seeds are in doc/design_notes.md |
-| `trim_eight_seeds` | unmet: the trim bench at seeds 1 to 8 at ff_cold and fs_hot (make corners set, run once on the present cells, doc/design_notes.md "Trim at 8 seeds at ff_cold and fs_hot") trimmed all 8 samples at ff_cold and 6 at fs_hot within 7.85 to 8.09 MHz on transistors, but fs_hot samples 3 and 8 gave no figure because code 0 runs below 3 MHz there and the bench's 1 us stretch holds fewer than three periods, and the model read 1.31% (ff_cold sample 5) and 1.22% (fs_hot sample 6) above the transistors against the budget's 1.2%. The code-0 stretch is to grow to about 1.3 us; no attempt is recorded yet |
+| `mismatch_sets_not_run` | not run: `make corners` as a whole was not run on the present cells, so doc/corners.md still shows the sets of the former cells, its budget table does not show the comparator before and after its repair, and the targets of the budget (sigma of at most 3% at code 0 and 2% at code 63, and the 4-sigma trim rule) are not judged. Its comp set (30 seeds at the four corners and six crossings) and its trim set at fs_hot, ss_hot and ss_cold ran alone with `signoff sim` on these cells, and their figures are in doc/design_notes.md ("Comparator bench at 30 seeds on the repaired comparator", "Trim at 8 seeds at fs_hot, ss_hot and ss_cold on the repaired comparator"), as are those of the ota_fd, ptat and dac6 benches at 30 seeds. The whole-oscillator sets and the run time of the whole on 8 cores are still to be taken |
+| `trim_eight_seeds` | unmet: the trim bench at seeds 1 to 8 (make corners set, run on the present cells at commit 60bef9d, doc/design_notes.md "Trim at 8 seeds at fs_hot, ss_hot and ss_cold on the repaired comparator") trimmed every sample at ss_hot and ss_cold, with the transistors at 7.942 to 8.097 MHz and the model within -0.715% to -0.111% of them, but at fs_hot no sample passed the bench. Five samples trimmed, with the transistors at 7.888 to 7.906 MHz and the model +0.558% to +0.848% above them, yet failed the comparator check in place (0.91% to 1.12% of the half period at code 0 and -0.87% to -1.02% at code 63 against 0.5%), and three stopped on the stretch at code 63, whose last three periods spread by 0.102% to 0.127% against 0.1%. The cause of the fs_hot check is not traced, and the stretch at code 63 is to start later or hold longer. The ff_cold set was not rerun on these cells |
