@@ -433,4 +433,4 @@ The trim bench of signoff/corners.toml ran at seeds 1 to 8 at fs_hot, ss_hot and
 | ss_cold | 27 to 31 | 7.903 to 8.058 | 7.942 to 8.097 | -0.715 to -0.478 | 4.56 to 5.37 | 4.89 to 5.19 |
 | fs_hot, samples 1, 3, 4, 5 and 7 | 55 and 56 | 7.945 to 7.969 | 7.888 to 7.906 | +0.558 to +0.848 | 5.22 to 5.74 | 7.01 to 7.34 |
 
-At those five fs_hot samples the search and the transistors ran to the end, but the comparator's check failed. Its delay in place from the trip point to the reversal of the reference read 1.3 to 1.6 ns shorter than the driven ramps predicted at code 0 and 0.5 to 0.6 ns longer at code 63, 0.91% to 1.12% and -0.87% to -1.02% of the half period against the check's 0.5%, where ss_hot and ss_cold read 0.12% to 0.40% and -0.18% to -0.35%. The in-place delay grows with the ramp's slope at fs_hot while the driven ramps' falls, so the two part by an error that a wrong threshold position of about 1 mV would give, but the cause is not traced. The model's errors of opposite sign at the two codes cancel in part near code 55. At samples 2, 6 and 8 the stretch at code 63, 2.2 to 2.7 us, spread by 0.102% to 0.127% against 0.1%, and the bench stopped before the search. At ss_hot the same stretch spread by 0.062% to 0.088%.
+At those five fs_hot samples the search and the transistors ran to the end, but the comparator's check failed. Its delay in place from the trip point to the reversal of the reference read 1.3 to 1.6 ns shorter than the driven ramps predicted at code 0 and 0.5 to 0.6 ns longer at code 63, 0.91% to 1.12% and -0.87% to -1.02% of the half period against the check's 0.5%, where ss_hot and ss_cold read 0.12% to 0.40% and -0.18% to -0.35%. The in-place delay grows with the ramp's slope at fs_hot while the driven ramps' falls, so the two part by an error that a wrong threshold position of about 1 mV would give, but the cause is not traced. One lead was read from sample 1's table and not followed to its end. The bench takes the trip point's time from the line fitted to the differential ramp, and at code 63 the outputs' common mode stood 2.5 mV below its mean at the rising crossing and 2.1 mV above it at the falling one, so outp itself met the trip point about 1.1 ns and 0.9 ns later than the line says. At code 0 the same reading did not settle which crossing the comparator answered. The model's errors of opposite sign at the two codes cancel in part near code 55. At samples 2, 6 and 8 the stretch at code 63, 2.2 to 2.7 us, spread by 0.102% to 0.127% against 0.1%, and the bench stopped before the search. At ss_hot the same stretch spread by 0.062% to 0.088%.
