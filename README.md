@@ -160,7 +160,7 @@ The clean-clone `.ci/run` at commit 452d805, with an empty HOME on 8 cores and t
 | sar_tb, flow | none | 2 | 1.9 | 87 (flow) | | 30 and 10 |
 | faults (dac_tap_slip on sweep, miller_wrong_node on stb, trim_window_long on sar_tb) | as their benches | 9 | 4.0 | 200 (dac_tap_slip) | | as their benches |
 
-Every time-out is more than four times the slowest run of its bench in that run. The trim bench costs most of the added time against the previous release's CI (142.0 CPU minutes), through its longer stretches, which let every period settle within 0.1%, and the comparator's runs on its own instance. CI is within 5 CPU minutes of the 150 that it aims at.
+Every time-out is more than four times the slowest run of its bench in that run. The trim bench costs most of the added time against the previous release's CI (142.0 CPU minutes), through its longer stretches, which let every period settle within 0.1%, and the comparator's runs on its own instance. A second clean-clone run at commit 4c0aba9, whose cells and benches are those of 452d805, passed in 26 minutes 50 seconds with 161.6 CPU minutes on the same idle machine, above the 150 that CI aims at, and `signoff/pending` lists that.
 
 ## Documents
 
