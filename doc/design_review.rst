@@ -172,3 +172,8 @@ The plan was reviewed before any design work by reading the specification and th
      - make corners started its five sets side by side at two jobs each, and its last set ran on two cores alone for more than an hour.
      - The sets run one after another on every core.
      - make corners-reduced (a reduced copy of the configuration)
+   * - 33
+     - minor
+     - With EN tied to VDD on a 20 us ramp, CLKOUT started below 1.62 V with short pulses.
+     - The documents require EN to rise with VDD in range for a whole first pulse.
+     - no bench, the documents alone

@@ -48,7 +48,7 @@ Leaf cells are xschem schematics in `xschem/`, the levels above (`integ`, `telri
 | VDD, VSS | supply | 1.62 to 1.98 V | single 1.8 V domain |
 | VREFP, VREFN | in | 0.55 V, 0.15 V | references, 100 ohm source |
 | IBIAS | in | 10 uA into the pin | bias for the OTA, comparator, regulator and PTAT amplifier |
-| EN | in | CMOS | high runs; low removes bias, shorts the integrating capacitors and holds CLKOUT low. After EN rises, CLKOUT stays low for about 2 us while the references settle, then starts with a whole pulse at the settled rate |
+| EN | in | CMOS | high runs; low removes bias, shorts the integrating capacitors and holds CLKOUT low. After EN rises with VDD within 1.62 to 1.98 V, CLKOUT stays low for about 2 us while the references settle, then starts with a whole pulse at the settled rate. With EN high while VDD ramps, CLKOUT can start below 1.62 V with short periods and pulses, so EN must rise after VDD is in range wherever the first pulses are used |
 | CODE[5:0] | in | CMOS | trim code; frequency rises with code |
 | CLKOUT | out | CMOS | clock, drives 50 fF and a sky130_fd_sc_hd__clkbuf_4 input |
 

@@ -6,7 +6,7 @@ The specification's limit on the frequency after trim is {{freq_trimmed.limit}} 
 
 A fully differential MRC-C integrator ramps between two thresholds taken from the reference pins. A continuous-time comparator watches the positive integrator output, and at each crossing it reverses, through transmission gates, the reference applied to the MOS resistive circuit and selects the other threshold. The MOS resistive circuit is a Czarnul quad of four nfet_01v8_lvt devices whose conductance is linear in VC1 - VC2. A 6-bit res_high_po string DAC with geometric taps sets VC2, so each code step raises the frequency by a near-constant ratio. A PTAT current down the string makes VC1 - VC2 follow absolute temperature, which offsets much of the fall of the quad's mobility with temperature, and a regulator holds the top of the string at 1.525 V whatever the supply. A chopper inside the OTA turns the OTA's offset into a frequency shift, which the trim removes, instead of a duty-cycle error.
 
-When EN is low the bias is removed, the integrating capacitors are shorted and CLKOUT is held low. After EN rises, CLKOUT stays low while the references settle and then starts with a whole pulse at the settled rate.
+When EN is low the bias is removed, the integrating capacitors are shorted and CLKOUT is held low. After EN rises with VDD within 1.62 to 1.98 V, CLKOUT stays low while the references settle and then starts with a whole pulse at the settled rate. With EN high while VDD ramps, CLKOUT can start below 1.62 V with short periods and pulses, so EN must rise after VDD is in range wherever the first pulses are used.
 
 Every figure here comes from `{{run.command}}` at commit {{run.commit}}, whose verdict was SIGNOFF {{run.verdict}}, and from doc/corners.md, which `make corners` writes. `make datasheet` fills this document from doc/datasheet.in.md.
 
@@ -56,7 +56,7 @@ The MRC-C core is drawn in Magic by layout/mrc_core.tcl and checked by `signoff 
 | VREFP | in | 0.55 V | upper reference, from a 100 ohm source |
 | VREFN | in | 0.15 V | lower reference, from a 100 ohm source |
 | IBIAS | in | 10 uA into the pin | bias of the OTA, comparator, regulator and PTAT amplifier |
-| EN | in | CMOS | high runs the oscillator, low stops it and holds CLKOUT low |
+| EN | in | CMOS | high runs the oscillator, low stops it and holds CLKOUT low. The first pulse is whole and at the settled rate only when EN rises with VDD within 1.62 to 1.98 V |
 | CODE[5:0] | in | CMOS | trim code, the frequency rises with the code |
 | CLKOUT | out | CMOS | clock, drives 50 fF and a sky130_fd_sc_hd__clkbuf_4 input |
 
