@@ -60,7 +60,7 @@ deck = "benches/cells/dac6.sp"
 name = "trim"
 command = "tclsh tcl/model_bench.tcl trim"
 cell = ["mrc_core", "ota_fd", "comp", "sw_ref", "ref_div", "ptat", "dac_ldo", "dac6", "bias", "outbuf"]
-minutes = 30
+minutes = 60
 
 [[spec]]
 name = "dac_monotonic"

@@ -148,19 +148,21 @@ Every whole-oscillator bench takes `.options reltol=1e-4 trtol=1` from benches/f
 
 The clean-clone `.ci/run` at commit 452d805, with an empty HOME on 8 cores and the machine otherwise idle, passed in 23 minutes 47 seconds and used 145.2 CPU minutes (8,620.7 s user and 89.7 s system from /usr/bin/time). The table gives each bench's transient, its runs, the wall time of its runs summed and its slowest run, each taken from the times of the files in its run folders in that CI run with 8 runs side by side, and its time-out. A run takes one thread, but the benches shared the 8 cores with more runs than cores at times, so the summed wall time exceeds the CPU time (the sum over all benches is 171 minutes against 145.2 CPU minutes).
 
-| Bench | Transient | Runs | Wall time summed (min) | Slowest run (s) | Points of the slowest run | Time-out (min) |
-|---|---|---|---|---|---|---|
-| osc | 8.7 us, two enables, code 32 | 4 | 17.5 | 361 (ff_cold) | 37,329 | 30 |
-| range | 5.8 us at code 0 and 4.2 us at code 63 | 4 | 16.2 | 331 (ff_cold) | 16,284 and 27,407 | 30 |
-| agree | the comparator's sweeps and driven ramps, then 9.7 us, codes 63, 0, 16, 32 and 48 after one start, and dc sweeps | 4 | 23.2 | 444 (ff_cold) | 1,475 and 2,168 in the comparator's runs, 45,525 in the transient | 40 |
-| trim | the comparator's sweeps and driven ramps, 5.1 us at codes 63 and 0, the model search, and 1.5 us at the chosen code | 16 | 102.1 | 549 (ff_cold sample 4) | 1,465 and 2,162 in the comparator's runs, 29,314 in the transient before the pause | 40 |
-| sweep | none, dc sweeps and block benches | 4 | 6.6 | 130 (ff_cold) | | 25 |
-| supply | 4 us at 1.62 V and 4 us at 1.98 V | 1 | 2.8 | 165 (tt) | 12,115 and 12,443 | 15 |
-| stb | none | 4 | 0.6 | 13 (ss_cold) | | 30 |
-| sar_tb, flow | none | 2 | 1.9 | 87 (flow) | | 30 and 10 |
-| faults (dac_tap_slip on sweep, miller_wrong_node on stb, trim_window_long on sar_tb) | as their benches | 9 | 4.0 | 200 (dac_tap_slip) | | as their benches |
+| Bench | Transient | Runs | Wall time summed (min) | Slowest run (s) | Points of the slowest run | Run alone at commit cf17a60 (s) | Time-out (min) |
+|---|---|---|---|---|---|---|---|
+| osc | 8.7 us, two enables, code 32 | 4 | 17.5 | 361 (ff_cold) | 37,329 | 670 (ff_cold) | 50 |
+| range | 5.8 us at code 0 and 4.2 us at code 63 | 4 | 16.2 | 331 (ff_cold) | 16,284 and 27,407 | 616 (ff_cold) | 45 |
+| agree | the comparator's sweeps and driven ramps, then 9.7 us, codes 63, 0, 16, 32 and 48 after one start, and dc sweeps | 4 | 23.2 | 444 (ff_cold) | 1,475 and 2,168 in the comparator's runs, 45,525 in the transient | 936 (ff_cold) | 70 |
+| trim | the comparator's sweeps and driven ramps, 5.1 us at codes 63 and 0, the model search, and 1.5 us at the chosen code | 16 | 102.1 | 549 (ff_cold sample 4) | 1,465 and 2,162 in the comparator's runs, 29,314 in the transient before the pause | 712 (ff_cold samples 1 and 2) | 60 |
+| sweep | none, dc sweeps and block benches | 4 | 6.6 | 130 (ff_cold) | | 245 (ff_cold) | 25 |
+| supply | 4 us at 1.62 V and 4 us at 1.98 V | 1 | 2.8 | 165 (tt) | 12,115 and 12,443 | 268 (tt) | 20 |
+| stb | none | 4 | 0.6 | 13 (ss_cold) | | 23 (ss_cold) | 30 |
+| sar_tb, flow | none | 2 | 1.9 | 87 (flow) | | 134 (flow), sar_tb not timed | 30 and 10 |
+| faults (dac_tap_slip on sweep, miller_wrong_node on stb, trim_window_long on sar_tb) | as their benches | 9 | 4.0 | 200 (dac_tap_slip) | | not timed | as their benches |
 
-Every time-out is more than four times the slowest run of its bench in that run. The trim bench costs most of the added time against the previous release's CI (142.0 CPU minutes), through its longer stretches, which let every period settle within 0.1%, and the comparator's runs on its own instance. A second clean-clone run at commit 4c0aba9, whose cells and benches are those of 452d805, passed in 26 minutes 50 seconds with 161.6 CPU minutes on the same idle machine, above the 150 that CI aims at, and `signoff/pending` lists that.
+The trim bench costs most of the added time against the previous release's CI (142.0 CPU minutes), through its longer stretches, which let every period settle within 0.1%, and the comparator's runs on its own instance. A second clean-clone run at commit 4c0aba9, whose cells and benches are those of 452d805, passed in 26 minutes 50 seconds with 161.6 CPU minutes on the same idle machine, above the 150 that CI aims at, and `signoff/pending` lists that.
+
+The runs alone were timed with `signoff sim signoff/telrix.toml BENCH --corner CORNER -j 1` in a clean clone of commit cf17a60, each on a core of its own with its CPU time within 1% of its wall time, and the trim bench with two samples at `-j 2`. That machine ran the clean-clone `.ci/run` of commit cf17a60 in 56 minutes 15 seconds with 355.7 CPU minutes (21,193.1 s user and 147.4 s system), 2.4 times the CPU time of the run at 452d805 on the same cells and benches, and each run alone there took 1.3 to 2.1 times its slowest run in the table. Every time-out is at least four times its bench's run alone, and signoff/corners.toml gives osc, range and trim the same time-outs. The fault runs and sar_tb were not timed alone.
 
 ## Documents
 

@@ -289,4 +289,4 @@ These items stand in signoff/pending, as it states them.
 | `ota_offset_sigma` | unmet: the chopped offset of ota_fd spreads by 1.03 mV (one sigma, seeds 1 to 30, ota_fd bench at tt, ss_hot, ff_cold and fs_hot) against the 0.6 mV that keeps its share of the frequency spread at code 0 near 2.5% at ff_cold. A pair of 800 um2 a device reached 0.66 mV but left code 63 at fs_hot at 8.363 MHz, and a loop fast enough to restore it cost phase margin at ss_rc_low and ff_hot_low. Sixteen recorded attempts (doc/design_notes.md, "OTA offset against the loop's bandwidth"); attempt 16 is built |
 | `mismatch_sets_not_run` | not run: `make corners` as a whole was not run on the present cells, so doc/corners.md still shows the sets of the former cells, its budget table does not show the comparator before and after its repair, and the targets of the budget (sigma of at most 3% at code 0 and 2% at code 63, and the 4-sigma trim rule) are not judged. Its comp set (30 seeds at the four corners and six crossings) and its trim set at fs_hot, ss_hot and ss_cold ran alone with `signoff sim` on these cells, and their figures are in doc/design_notes.md ("Comparator bench at 30 seeds on the repaired comparator", "Trim at 8 seeds at fs_hot, ss_hot and ss_cold on the repaired comparator"), as are those of the ota_fd, ptat and dac6 benches at 30 seeds. The whole-oscillator sets and the run time of the whole on 8 cores are still to be taken |
 | `trim_eight_seeds` | unmet: the trim bench at seeds 1 to 8 (make corners set, run on the present cells at commit 60bef9d, doc/design_notes.md "Trim at 8 seeds at fs_hot, ss_hot and ss_cold on the repaired comparator") trimmed every sample at ss_hot and ss_cold, with the transistors at 7.942 to 8.097 MHz and the model within -0.715% to -0.111% of them, but at fs_hot no sample passed the bench. Five samples trimmed, with the transistors at 7.888 to 7.906 MHz and the model +0.558% to +0.848% above them, yet failed the comparator check in place (0.91% to 1.12% of the half period at code 0 and -0.87% to -1.02% at code 63 against 0.5%), and three stopped on the stretch at code 63, whose last three periods spread by 0.102% to 0.127% against 0.1%. The cause of the fs_hot check is not traced, and the stretch at code 63 is to start later or hold longer. The ff_cold set was not rerun on these cells |
-| `ci_cpu_budget` | unmet: the clean-clone .ci/run used 145.2 CPU minutes at commit 452d805 and 161.6 at commit 4c0aba9, on the same idle 8-core machine, against the 150 that CI aims at. The trim bench takes most of the rise over the former 142.0, through its longer stretches and the comparator's runs on its own instance, and a run's time varies by about a tenth between two runs of the same tree |
+| `ci_cpu_budget` | unmet: the clean-clone .ci/run used 145.2 CPU minutes at commit 452d805 and 161.6 at commit 4c0aba9, on the same idle 8-core machine, against the 150 that CI aims at. The trim bench takes most of the rise over the former 142.0, through its longer stretches and the comparator's runs on its own instance, and a run's time varies by about a tenth between two runs of the same tree. On a slower 8-core machine the clean-clone .ci/run at commit cf17a60, with the same cells and benches, took 56 minutes 15 seconds and 355.7 CPU minutes, against the 30 minutes and 150 CPU minutes that CI aims at |
